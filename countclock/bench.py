@@ -1,0 +1,163 @@
+"""Command benches that search the control: supply rejection and power.
+
+Run by signoff as `python3 -m countclock.bench {supply,power}` from the project
+root. Each run writes its own deck into $SIGNOFF_DIR around the corner's
+$SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST, and reads back the raw file.
+"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from countclock.measure import MeasureError, crossings
+from countclock.post import WINDOW_START, PostError, full_swing
+from countclock.rawfile import RawFileError, read_raw
+
+STOP = 80e-9
+SEARCH_STEPS = 8
+SEARCH_TOLERANCE = 0.002
+SUPPLIES = (1.08, 1.20, 1.32)
+
+
+class Macro:
+    """The whole macro in the shared fixture, at one corner."""
+
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError) as error:
+            raise PostError(f"signoff environment incomplete: {error}") from None
+        self.root = Path.cwd()
+        self.runs = 0
+        self._write_init()
+
+    def _write_init(self):
+        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        lines = ["set num_threads=1", "set ng_nomodcheck"]
+        lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+        lines.append(f"setcs sourcepath = ( $sourcepath '{self.root}' )")
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def run(self, d, vdd):
+        """Simulate STOP of the running macro and return its waves."""
+        self.runs += 1
+        name = f"run{self.runs}"
+        deck = f"""* {name}: d = {d:.5f} V at {vdd} V
+.include {self.header}
+.include {self.netlist}
+.include circuits/countclock.spice
+.include benches/macro.spice
+.param vdd = {vdd}
+.param d = {d:.6f}
+.param testlevel = 0
+.option method=trap reltol=1e-4 rshunt=1e12
+.control
+set num_threads=1
+tran 5p {STOP * 1e9:g}n
+write {name}.raw v(clk) i(vsupply)
+.endc
+.end
+"""
+        (self.folder / f"{name}.sp").write_text(deck)
+        result = subprocess.run(
+            ["ngspice", "-b", f"{name}.sp"],
+            cwd=self.folder,
+            capture_output=True,
+            text=True,
+            timeout=900,
+        )
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or "error" in result.stdout.lower().split("circuit:")[-1]:
+            raise PostError(f"ngspice failed in {name}, see {name}.log")
+        return read_raw(self.folder / f"{name}.raw")
+
+    def frequency(self, d, vdd):
+        """Counter-clock frequency at d, 0 where it does not run full swing; keeps the waves."""
+        self.last = self.run(d, vdd)
+        running = full_swing(self.last["time"], self.last["v(clk)"], vdd)
+        return running[0] if running else 0.0
+
+
+def find_control(macro, target, vdd):
+    """Secant search on log frequency for the d that gives target, bounded by SEARCH_STEPS."""
+    points = []
+    for d in (0.8, 0.7):
+        points.append((d, macro.frequency(d, vdd)))
+    for _ in range(SEARCH_STEPS):
+        (d0, f0), (d1, f1) = points[-2], points[-1]
+        if f1 > 0 and abs(f1 / target - 1) < SEARCH_TOLERANCE:
+            return d1, f1
+        if f0 <= 0 or f1 <= 0:
+            # the clock stopped: step back up towards the last running point
+            running = [point for point in points if point[1] > 0]
+            if not running:
+                raise PostError("the clock does not run at d = 0.7 or 0.8 V")
+            d_next = (max(running)[0] + min(d0, d1)) / 2 if f1 <= 0 else d1 + 0.05
+        elif f0 == f1:
+            raise PostError(f"frequency does not move between d = {d0} and {d1} V")
+        else:
+            slope = (math.log(f1) - math.log(f0)) / (d1 - d0)
+            d_next = d1 + (math.log(target) - math.log(f1)) / slope
+        d_next = min(max(d_next, 0.05), 0.8)
+        points.append((d_next, macro.frequency(d_next, vdd)))
+    d1, f1 = points[-1]
+    if f1 > 0 and abs(f1 / target - 1) < SEARCH_TOLERANCE:
+        return d1, f1
+    raise PostError(f"no d within {SEARCH_STEPS} steps gives {target / 1e9} GHz; last {points[-1]}")
+
+
+def supply(macro):
+    d, _ = find_control(macro, 0.75e9, macro.vdd)
+    figures = {"d_v": d}
+    measured = []
+    for vdd in SUPPLIES:
+        f = macro.frequency(d, vdd)
+        if f <= 0:
+            raise PostError(f"the clock does not run at {vdd} V")
+        figures[f"f_{vdd:.2f}".replace(".", "p") + "_ghz"] = f / 1e9
+        measured.append(f)
+    at_corner = macro.frequency(d, macro.vdd) if macro.vdd not in SUPPLIES else measured[SUPPLIES.index(macro.vdd)]
+    figures["shift_pct"] = 100 * (max(measured) - min(measured)) / at_corner
+    return figures
+
+
+def power(macro):
+    # the search runs with the test output off, so its last run is the power run
+    d, _ = find_control(macro, 1.0e9, macro.vdd)
+    waves = macro.last
+    time, clk, current = waves["time"], waves["v(clk)"], waves["i(vsupply)"]
+    rises, _ = crossings(time, clk, macro.vdd / 2, 0.4 * macro.vdd, WINDOW_START)
+    if len(rises) < 5:
+        raise PostError("the clock does not run in the power run")
+    keep = (time >= rises[0]) & (time <= rises[-1])
+    average = np.trapezoid(current[keep], time[keep]) / (rises[-1] - rises[0])
+    return {"d_v": d, "f_ghz": (len(rises) - 1) / (rises[-1] - rises[0]) / 1e9, "total_mw": -1e3 * average * macro.vdd}
+
+
+BENCHES = {"supply": supply, "power": power}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m countclock.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](Macro())
+    except (PostError, RawFileError, MeasureError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,206 @@
+"""Figures of the whole-macro decks, from the raw files that each deck writes.
+
+Run as `python3 -m countclock.post BENCH [FOLDER]` after the deck; FOLDER
+defaults to $SIGNOFF_DIR. Each figure is printed as `name = value`. A missing
+file, a clock that never starts where one is needed, or an unreadable wave
+ends the run with an error, never with a made-up figure.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from countclock.measure import MeasureError, crossings, cycle_frequencies, duty_cycle, frequency, swing
+from countclock.rawfile import RawFileError, read_raw
+
+# span deck: d steps down from the top of the control range
+SPAN_TOP = 0.8
+SPAN_STEP = 0.05
+
+# wake deck: EN rises at 1 ns, falls at 420 ns and rises again at 520 ns
+WAKE_ENABLES = (1.03e-9, 520.03e-9)
+WAKE_OFF = 420e-9
+WAKE_DELAY = 300e-9
+WAKE_FINAL = 100e-9
+
+# A clock runs when it crosses 10 % and 90 % of VDD this often in the window.
+# Runs that start from an operating point are measured from 40 ns on, once the
+# rails have taken up the ring's current.
+MIN_CYCLES = 4
+WINDOW_START = 40e-9
+
+
+class PostError(RuntimeError):
+    pass
+
+
+def _supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise PostError("SIGNOFF_VDD is not set to a number") from None
+
+
+def _wave(folder, name, signal):
+    waves = read_raw(Path(folder) / name)
+    if signal not in waves:
+        raise PostError(f"{name} has no {signal}")
+    return waves["time"], waves[signal]
+
+
+def full_swing(time, value, vdd, start=WINDOW_START, stop=None):
+    """Frequency and duty of a clock that swings from under 10 % to over 90 % of VDD.
+
+    Returns None when it does not run that way for MIN_CYCLES cycles in the window.
+    """
+    level, band = vdd / 2, 0.4 * vdd
+    rises, _ = crossings(time, value, level, band, start, stop)
+    if len(rises) < MIN_CYCLES + 1:
+        return None
+    return (
+        frequency(time, value, level, band, start, stop, MIN_CYCLES),
+        duty_cycle(time, value, level, band, start, stop, MIN_CYCLES),
+    )
+
+
+def span(folder, vdd):
+    files = sorted(Path(folder).glob("span_*.raw"), key=lambda path: int(path.stem.split("_")[1]))
+    if not files:
+        raise PostError(f"no span_*.raw in {folder}")
+    figures = {}
+    bottom = None
+    for path in files:
+        step = int(path.stem.split("_")[1])
+        d = SPAN_TOP - SPAN_STEP * step
+        time, clk = _wave(folder, path.name, "v(clk)")
+        running = full_swing(time, clk, vdd)
+        tag = f"d{d:.2f}".replace(".", "p")
+        figures[f"f_{tag}_ghz"] = running[0] / 1e9 if running else 0.0
+        if step == 0:
+            if running is None:
+                raise PostError("the counter clock does not run full swing at the top of the control range")
+            figures["f_top_ghz"] = running[0] / 1e9
+        if running is None:
+            break
+        bottom = running[0] / 1e9
+    figures["f_bottom_ghz"] = bottom
+    return figures
+
+
+def duty(folder, vdd):
+    time, clk = _wave(folder, "duty_top.raw", "v(clk)")
+    top = full_swing(time, clk, vdd, start=time[-1] - 40e-9)
+    figures = {"started": 1 if top else 0}
+    if top is None:
+        _print(figures)
+        raise PostError("the counter clock did not start after enable")
+    figures["f_top_ghz"] = top[0] / 1e9
+    duties = [top[1]]
+
+    low_files = sorted(Path(folder).glob("duty_low_*.raw"))
+    if not low_files:
+        raise PostError(f"no duty_low_*.raw in {folder}")
+    for path in low_files:
+        time, clk = _wave(folder, path.name, "v(clk)")
+        supply = float(path.stem.split("_")[2].replace("p", "."))
+        low = full_swing(time, clk, supply)
+        if low is None:
+            raise PostError(f"the counter clock does not run full swing in {path.name}")
+        duties.append(low[1])
+        figures[f"duty_{path.stem[5:]}_pct"] = low[1]
+        if abs(supply - vdd) < 1e-6:
+            figures["f_bottom_ghz"] = low[0] / 1e9
+    if "f_bottom_ghz" not in figures:
+        raise PostError(f"no duty_low file at the corner's supply of {vdd} V")
+    figures["duty_min_pct"] = min(duties)
+    figures["duty_max_pct"] = max(duties)
+    return figures
+
+
+def wake(folder, vdd):
+    time, tout = _wave(folder, "wake.raw", "v(tout)")
+    starts, each = cycle_frequencies(time, tout, vdd / 2, 0.4 * vdd)
+    ends = starts + 1.0 / each
+    final = each[starts >= time[-1] - WAKE_FINAL]
+    if len(final) < 2:
+        raise PostError("fewer than two divided-clock cycles in the last 100 ns")
+    reference = final.mean()
+
+    worst = 0.0
+    windows = ((WAKE_ENABLES[0] + WAKE_DELAY, WAKE_OFF), (WAKE_ENABLES[1] + WAKE_DELAY, time[-1]))
+    figures = {"f_final_mhz": reference / 1e6}
+    for number, (begin, end) in enumerate(windows, start=1):
+        chosen = each[(starts >= begin) & (ends <= end)]
+        if len(chosen) < 2:
+            raise PostError(f"fewer than two divided-clock cycles after enable {number}")
+        error = 100 * np.max(np.abs(chosen / reference - 1))
+        figures[f"error_enable{number}_pct"] = error
+        worst = max(worst, error)
+    figures["error_pct"] = worst
+    return figures
+
+
+def function(folder, vdd):
+    time, clk = _wave(folder, "function_test.raw", "v(clk)")
+    _, tout = _wave(folder, "function_test.raw", "v(tout)")
+    start = WINDOW_START
+    divided_rises, _ = crossings(time, tout, vdd / 2, 0.4 * vdd, start)
+    if len(divided_rises) < 3:
+        raise PostError(f"{len(divided_rises)} TOUT rising edges with the test output on")
+    # both clocks over the same span, from the first to the last TOUT rise
+    begin, end = divided_rises[0], divided_rises[-1]
+    clock = full_swing(time, clk, vdd, start=begin, stop=end)
+    if clock is None:
+        raise PostError("the counter clock does not run full swing at the top of the control range")
+    divided = (len(divided_rises) - 1) / (end - begin)
+    low, high = swing(time, clk, start=start)
+    figures = {
+        "f_clk_ghz": clock[0] / 1e9,
+        "clk_duty_pct": clock[1],
+        "f_tout_mhz": divided / 1e6,
+        "divide_ratio": clock[0] / divided,
+        "clk_swing_pct": 100 * (high - low) / vdd,
+    }
+
+    time, clk = _wave(folder, "function_quiet.raw", "v(clk)")
+    _, tout = _wave(folder, "function_quiet.raw", "v(tout)")
+    if full_swing(time, clk, vdd) is None:
+        raise PostError("the counter clock stopped in the test-off run, so TOUT quiet means nothing")
+    # every TOUT edge of the run counts, not only those in the window
+    rises, falls = crossings(time, tout, vdd / 2, 0.1 * vdd)
+    figures["tout_edges_test_low"] = len(rises) + len(falls)
+
+    time, clk = _wave(folder, "function_hold.raw", "v(clk)")
+    figures["clk_max_en_low_pct"] = 100 * swing(time, clk, start=2e-9)[1] / vdd
+    return figures
+
+
+BENCHES = {"span": span, "duty": duty, "wake": wake, "function": function}
+
+
+def _print(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python3 -m countclock.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        _print(BENCHES[argv[0]](folder, _supply()))
+    except (PostError, RawFileError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
