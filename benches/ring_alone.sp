@@ -38,26 +38,28 @@ cdiv ckdiv 0 5f
 
 .control
 set num_threads=1
-tran 1p 20n uic
-meas tran vsup avg v(vdd) from=10n to=20n
+tran 1p 24n uic
+meas tran vsup avg v(vdd) from=8n to=24n
 let vhalf = vsup/2
 
 * ring and clock edges after start-up
-meas tran ring_r1 when v(p1)=0.54 rise=1 td=10n
-meas tran ring_r3 when v(p1)=0.54 rise=3 td=10n
-meas tran clk_r1 when v(clk)=vhalf rise=1 td=10n
+* The window is 16 ns long so that two periods fit at the slowest corner
+* (about 0.21 GHz at ss_cold, d = 0.62 V).
+meas tran ring_r1 when v(p1)=0.54 rise=1 td=8n
+meas tran ring_r3 when v(p1)=0.54 rise=3 td=8n
+meas tran clk_r1 when v(clk)=vhalf rise=1 td=8n
 meas tran clk_f1 when v(clk)=vhalf fall=1 td=clk_r1
-meas tran clk_r2 when v(clk)=vhalf rise=2 td=10n
+meas tran clk_r2 when v(clk)=vhalf rise=2 td=8n
 meas tran clk_f2 when v(clk)=vhalf fall=1 td=clk_r2
-meas tran clk_r3 when v(clk)=vhalf rise=3 td=10n
+meas tran clk_r3 when v(clk)=vhalf rise=3 td=8n
 
 * levels and currents
-meas tran ring_hi max v(p1) from=10n to=20n
-meas tran ring_lo min v(p1) from=10n to=20n
-meas tran clk_hi max v(clk) from=10n to=20n
-meas tran clk_lo min v(clk) from=10n to=20n
-meas tran i_top avg i(vtop) from=10n to=20n
-meas tran i_vdd avg i(vdd) from=10n to=20n
+meas tran ring_hi max v(p1) from=8n to=24n
+meas tran ring_lo min v(p1) from=8n to=24n
+meas tran clk_hi max v(clk) from=8n to=24n
+meas tran clk_lo min v(clk) from=8n to=24n
+meas tran i_top avg i(vtop) from=ring_r1 to=ring_r3
+meas tran i_vdd avg i(vdd) from=ring_r1 to=ring_r3
 
 let f_ring_ghz = 2e-9/(ring_r3 - ring_r1)
 let f_clk_ghz = 2e-9/(clk_r3 - clk_r1)

@@ -13,7 +13,7 @@ let dstep = 0.8
 while step < 11
   alterparam d = $&dstep
   reset
-  tran 20p 80n
+  tran 20p 60n
   set index = "$&step"
   write span_{$index}.raw v(clk)
   let half = v(vdd)[0]/2

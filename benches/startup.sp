@@ -4,7 +4,6 @@
 
 * driver tails and bleeder returns as in countclock_rails
 .subckt biasload VDD VSS EN
-xenb ENB EN VDD VSS sg13g2_inv_1
 xbias VDD VSS EN ENB NB PB ITOP IBOT bias
 xtailtop TAILTOP NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtailbot1 TAILBOT PB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -28,9 +27,9 @@ xcase2 VDD2 0 EN2 biasload
 .control
 set num_threads=1
 tran 1n 12u 0 5n
-* bleeders run at four units, the core at two
-let iref1 = -i(v.xcase1.vitop)/2
-let iref2 = -i(v.xcase2.vitop)/2
+* bleeders run at eight units, the core at two
+let iref1 = -i(v.xcase1.vitop)/4
+let iref2 = -i(v.xcase2.vitop)/4
 meas tran iref1_ua find iref1 at=12u
 meas tran iref2_ua find iref2 at=12u
 meas tran ibot2_ua find i(v.xcase2.vibot) at=12u
@@ -41,7 +40,7 @@ let t_start_ns = 1e9*(t90 - 1.015u)
 print iref_ua t_start_ns
 let iref1_ua_p = 1e6*iref1_ua
 let iref2_ua_p = 1e6*iref2_ua
-let ibot_ua = 0.5e6*ibot2_ua
+let ibot_ua = 0.25e6*ibot2_ua
 print iref1_ua_p iref2_ua_p ibot_ua
 rusage time
 .endc

@@ -24,7 +24,8 @@ xmsup KICK ENB VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.
 xmsdn KICK NB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ overpowers xmsup at ss_cold
 xmsinj PB KICK NB VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ kicks PB low in a few ns
 
-* enable
+* enable, whose inverted copy ENB also serves the drivers and the rail short
+xenb ENB EN VDD VSS sg13g2_inv_1
 xmnoff NB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ static pull-down
 xmpoff PB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ static pull-up
 xmkoff KICK ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ static pull-down

@@ -5,10 +5,7 @@
 * level up, so that the stability bench can break each loop there.
 .subckt countclock_rails VDD VSS EN VMID VCTRL RTOP RBOT SNSTOP DIVBOT SNSBOT
 
-* enable
-xenb ENB EN VDD VSS sg13g2_inv_1
-
-* bias, with the bleeders into both rails
+* bias, with the enable inverter and the bleeders into both rails
 xbias VDD VSS EN ENB NB PB RTOP RBOT bias
 
 * drivers
@@ -23,6 +20,10 @@ xcdx RTOP RBOT cap_cmim w=18.3u l=18.3u
 * The rail short stops the ring at once when EN falls. Without it the
 * decoupling keeps d charged and the ring runs down with runt edges.
 xshort RTOP ENB RBOT VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Both rails rest on VMID while EN is low, so that the drivers start from d = 0
+* rather than from discharged rails.
+xhold RTOP ENB VMID VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire loads
 xwtop RTOP VSS cparasitic c=20f

@@ -15,18 +15,28 @@ xrd3 DIV DIVMID2 VSS rhigh w=1u l=100u b=0
 xrd4 DIVMID2 VSS VSS rhigh w=1u l=100u b=0
 
 * reference divider, VMID/2
+* A copy of the sense divider with both inputs on VMID, so that DIV and REF
+* have the same source impedance and capacitance. The tail's jump at enable
+* then couples into both pair gates alike. With a lighter REF network it
+* pushed REF up by 0.15 V and the rails took 500 ns to settle.
 xrm1 VMID REFMID1 VSS rhigh w=1u l=100u b=0
 xrm2 REFMID1 REF VSS rhigh w=1u l=100u b=0
-xrm3 REF REFMID2 VSS rhigh w=1u l=100u b=0
-xrm4 REFMID2 VSS VSS rhigh w=1u l=100u b=0
+xrm3 VMID REFMID2 VSS rhigh w=1u l=100u b=0
+xrm4 REFMID2 REF VSS rhigh w=1u l=100u b=0
+xrm5 REF REFMID3 VSS rhigh w=1u l=100u b=0
+xrm6 REFMID3 VSS VSS rhigh w=1u l=100u b=0
+xrm7 REF REFMID4 VSS rhigh w=1u l=100u b=0
+xrm8 REFMID4 VSS VSS rhigh w=1u l=100u b=0
 
 * divider capacitors
-* The pair's gate (about 0.39 pF at tt) completes the 2:1:1 ratio on DIV and the 1:1
-* ratio on REF, so DIV and REF get one MIM fewer than the resistors suggest.
+* The pair's gate (about 0.39 pF at tt) completes the 2:1:1 ratio on DIV and
+* on REF, so each gets that much less MIM to VSS.
 xct RTOP DIV cap_cmim w=25.8u l=25.8u  $ 1 pF
 xcb RBOT DIV cap_cmim w=25.8u l=25.8u  $ 1 pF, matches xct
 xcd DIV VSS cap_cmim w=32.8u l=32.8u  $ 2 pF less the 0.39 pF pair gate
-xcm VMID REF cap_cmim w=16.1u l=16.1u  $ matches the 0.39 pF pair gate on REF
+xcm1 VMID REF cap_cmim w=25.8u l=25.8u  $ matches xct
+xcm2 VMID REF cap_cmim w=25.8u l=25.8u  $ matches xcb
+xcr REF VSS cap_cmim w=32.8u l=32.8u  $ matches xcd
 
 * input pair, wells tied to the tail
 xmin1 FOLD SNS TAIL TAIL sg13_lv_pmos w=60u l=2u ng=12 as=11.9p ad=10.2p ps=74.76u pd=64.08u  $ 120 um2, moderate inversion for speed

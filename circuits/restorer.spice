@@ -10,17 +10,31 @@ xmnb7 outb P7 VSS VSS sg13_lv_nmos w=0.58u l=0.13u ng=1 as=0.1972p ad=0.1972p ps
 xmnb2 outb P2 VSS VSS sg13_lv_nmos w=0.58u l=0.13u ng=1 as=0.1972p ad=0.1972p ps=1.84u pd=1.84u
 
 * cross-coupled loads
-xmpa outa outb VDD VDD sg13_lv_pmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
-xmpb outb outa VDD VDD sg13_lv_pmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+* Each load is fed through a limiter gated by the input of its own side. The taps only reach
+* RTOP (about 0.87 V), so at VDD 1.32 V bare loads outdrive the inputs and the latch never flips.
+* With its tap high a limiter only gets VDD - RTOP of gate drive (0.45 to 0.55 V at VDD 1.32 V).
+* The side B limiter halves are half width because the earlier of P7 and P2 already opens the path.
+xlima lima P1 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xlimb7 limb P7 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xlimb2 limb P2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xmpa outa outb lima VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpb outb outa limb VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * tap dummies
-* Every tap carries 0.8u of NMOS gate, so all seven ring nodes see the same load.
+* Every tap carries 0.8u of NMOS gate and 0.9u of PMOS gate, so all seven ring nodes see the
+* same load.
 xdum7 VSS P7 VSS VSS sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
 xdum2 VSS P2 VSS VSS sg13_lv_nmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
 xdum3 VSS P3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xdum4 VSS P4 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xdum5 VSS P5 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xdum6 VSS P6 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xdump7 VDD P7 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xdump2 VDD P2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xdump3 VDD P3 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xdump4 VDD P4 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xdump5 VDD P5 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xdump6 VDD P6 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
 * complements
 * Each latch side rises late, through the other side and its load PMOS. We average every side

@@ -17,7 +17,7 @@ from countclock.measure import MeasureError, crossings
 from countclock.post import WINDOW_START, PostError, full_swing
 from countclock.rawfile import RawFileError, read_raw
 
-STOP = 80e-9
+STOP = 60e-9
 SEARCH_STEPS = 8
 SEARCH_TOLERANCE = 0.002
 SUPPLIES = (1.08, 1.20, 1.32)
@@ -60,7 +60,7 @@ class Macro:
 .option method=trap reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-tran 5p {STOP * 1e9:g}n
+tran 20p {STOP * 1e9:g}n
 write {name}.raw v(clk) i(vsupply)
 .endc
 .end

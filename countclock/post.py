@@ -90,12 +90,15 @@ def span(folder, vdd):
 
 
 def duty(folder, vdd):
+    time, clk = _wave(folder, "duty_start.raw", "v(clk)")
+    started = full_swing(time, clk, vdd, start=time[-1] - 40e-9)
+    figures = {"started": 1 if started else 0}
+
     time, clk = _wave(folder, "duty_top.raw", "v(clk)")
-    top = full_swing(time, clk, vdd, start=time[-1] - 40e-9)
-    figures = {"started": 1 if top else 0}
+    top = full_swing(time, clk, vdd)
     if top is None:
         _print(figures)
-        raise PostError("the counter clock did not start after enable")
+        raise PostError("the counter clock does not run full swing at the top of the control range")
     figures["f_top_ghz"] = top[0] / 1e9
     duties = [top[1]]
 
@@ -128,14 +131,14 @@ def wake(folder, vdd):
         raise PostError("fewer than two divided-clock cycles in the last 100 ns")
     reference = final.mean()
 
+    # A window with no whole cycle means the clock had not started: 100 %.
     worst = 0.0
     windows = ((WAKE_ENABLES[0] + WAKE_DELAY, WAKE_OFF), (WAKE_ENABLES[1] + WAKE_DELAY, time[-1]))
     figures = {"f_final_mhz": reference / 1e6}
     for number, (begin, end) in enumerate(windows, start=1):
         chosen = each[(starts >= begin) & (ends <= end)]
-        if len(chosen) < 2:
-            raise PostError(f"fewer than two divided-clock cycles after enable {number}")
-        error = 100 * np.max(np.abs(chosen / reference - 1))
+        error = 100 * np.max(np.abs(chosen / reference - 1)) if len(chosen) else 100.0
+        figures[f"cycles_enable{number}"] = len(chosen)
         figures[f"error_enable{number}_pct"] = error
         worst = max(worst, error)
     figures["error_pct"] = worst
@@ -155,12 +158,16 @@ def function(folder, vdd):
     if clock is None:
         raise PostError("the counter clock does not run full swing at the top of the control range")
     divided = (len(divided_rises) - 1) / (end - begin)
+    # Counting CLK edges over whole TOUT periods gives the ratio of the two
+    # frequencies over one interval, free of the slow drift of the rails.
+    clock_rises, _ = crossings(time, clk, vdd / 2, 0.4 * vdd, start)
+    counted = np.count_nonzero((clock_rises > begin) & (clock_rises <= end))
     low, high = swing(time, clk, start=start)
     figures = {
         "f_clk_ghz": clock[0] / 1e9,
         "clk_duty_pct": clock[1],
         "f_tout_mhz": divided / 1e6,
-        "divide_ratio": clock[0] / divided,
+        "divide_ratio": counted / (len(divided_rises) - 1),
         "clk_swing_pct": 100 * (high - low) / vdd,
     }
 

@@ -1,0 +1,120 @@
+Design failures
+===============
+
+Each entry is a failure met while building the circuit, with its cause and
+the fix. Entries marked open are also on the open list in signoff/pending.
+
+Ring too slow with real junctions
+  A bare ring of 1 um NMOS and 2 um PMOS units reached only 1.05 GHz at
+  ss_cold, d = 0.8 V, once junction areas were given (0.95 GHz with the
+  restorer), against the review's 1.35 GHz without them. The units were
+  widened to 1.75 um and 2.6 um, which gives 1.18 GHz loaded on ideal rails
+  (ring-alone bench, schematic, ss_cold).
+
+Restorer duty from a single latch output
+  Taking CLK from one side of the cross-coupled stage gave 62 to 66 % duty,
+  because the latch's rising edge is late. Each side is now averaged with the
+  inverted other side by a pair of interpolating inverters.
+
+Staggered half-width inputs fall late
+  With taps k-1 and k+1 at half width each, side B fell 45 ps (ss_cold) to
+  178 ps (tt, d = 0.6 V) after side A. Each half is now 0.72 of side A's
+  width.
+
+Standard NAND in the clock path
+  The kit's nand2_1 used to hold CLK low added 5.6 % to the duty and did not
+  swing fully at ss_cold. A transistor-level NAND sized for equal edges
+  replaced it.
+
+Wide single-finger PMOS
+  The kit's model gives an 80 um single-finger PMOS a threshold near 0.82 V,
+  against 0.52 V in 5 um fingers. Every wide device is fingered at 5 um or
+  less.
+
+Pass devices at minimum length
+  At 0.14 V across the pass device and about 0.55 V of gate drive (ss_cold),
+  L = 0.3 um carries 2.4 (PMOS) to 3.4 (NMOS) times the current of minimum
+  length at the same width. Both pass devices use L = 0.3 um.
+
+Miller capacitor of 0.6 pF
+  The top pass gate alone adds about 2 pF, so 0.6 pF left the top loop short
+  of margin at ff_hot. The top driver now uses 2.5 pF and the bottom driver
+  0.9 pF.
+
+Slow loops, slow rails
+  The first drivers crossed unity gain at 0.6 to 3 MHz, and after the ring
+  started the rails were still moving 300 ns later. The input pairs now run in
+  moderate inversion with twice the tail current, which gives 2 to 8 MHz with
+  at least 63 degrees (stability bench, schematic, every corner). A slow tail
+  remains: at ss_cold, d = 0.8 V the clock still falls by about 1 % per 100 ns
+  at 200 ns (open, listed under the rows it touches).
+
+Rail difference short under load
+  With the ring drawing 200 to 600 uA at d = 0.8 V, d settles 20 to 35 mV
+  short (stability bench, schematic). At 0.14 V across them the pass devices
+  run in triode, where the loop gain falls to 6 to 14 dB at ss_cold and
+  ss_hot. Widening the bottom pass device from 30 um to 45 um took the
+  error at ss_cold from 50 mV to 35 mV. This stays open.
+
+False state of the top driver
+  With a faster input pair and the old mirror load, the operating point at
+  ss_hot, d = 0.8 V had RTOP near 1.0 V and the pass device on: the input
+  pair had left saturation and the loop gain had changed sign. A wider,
+  shorter load keeps FOLD high enough for inputs up to 0.94 V at 1.08 V.
+
+Divider compensation after the pair change
+  The smaller bottom pair has only 0.39 pF of gate, so the compensated sense
+  divider overshot by 18 % at high frequency, which gave a slow settling
+  doublet. The capacitors on DIV and REF were retuned from an AC run of the
+  divider alone (now within 2 % at 10 MHz, tt).
+
+Leakage past the bleeders at ff_hot
+  With the wider bottom pass device, d sat 27 mV above the control at d = 0,
+  ff_hot, because the pass device leaked more than the 20 uA bleeder. The
+  bleeders were raised to 40 uA, which leaves 11 to 19 mV at ff_hot (open).
+
+Operating point of the whole macro
+  At ss_cold, d = 0.75 and 0.8 V, the operating point failed with KLU and,
+  without it, gmin and source stepping still failed with NaN in the divider.
+  Dropping KLU and adding rshunt = 1e12 to every deck lets it converge.
+
+Frequency read before the rails settle
+  Runs that start from an operating point begin with the ring's current
+  missing, so the rails dip when the ring starts. Reading the clock 10 to
+  30 ns after the start gave a frequency several percent off. Benches now read
+  from 40 ns on (see the slow tail above).
+
+Rails inverted at enable
+  With EN low both rails were discharged to VSS. After enable the bleeders
+  pulled RTOP down and RBOT up faster than the top pass gate could slew from
+  VDD, so d went to -1 V and the bottom loop drove RBOT to VDD to hold the
+  common mode. At ss_cold the rails were still inverted 600 ns after enable,
+  and in the whole macro the clock had not started 400 ns after enable
+  (duty bench, schematic, ss_cold). Three changes: an NMOS holds RTOP on VMID
+  while EN is low, so the rails start from d = 0; the top tail rose from
+  10 uA to 40 uA, which raises the Miller slew to 16 V/us; and a 3.1 kohm
+  nulling resistor in series with the top Miller capacitor keeps at least 69
+  degrees. The rails now still dip to d = -0.36 V for about 100 ns (bleeders
+  against a pass device that is not yet on), then come up (rails-alone run
+  with a diode-connected sink for the ring, schematic).
+
+Reference node kicked by the tail at enable
+  When the bottom OTA's tail turns on, its node jumps by about 0.8 V and
+  couples through the pair's gate capacitance into REF. REF sits behind
+  68 kohm and 4 pF, so it decays over about 270 ns, and the bottom loop turns
+  each millivolt on REF into 4 mV on RBOT. The REF network now copies the
+  sense divider, which cut the kick from 0.15 V to 0.03 V, and d now settles
+  within 1 % in 90 ns (ff_hot) to 350 ns (ss_cold) after enable. Settling to
+  the 0.1 % that the wake row needs still takes 150 to 490 ns (open).
+
+Restorer stuck at the high supply
+  At ss_cold, d = 0.62 V and VDD = 1.32 V the ring ran but CLK stayed low:
+  the cross-coupled PMOS loads get 1.32 V of drive while the ring taps reach
+  only 0.87 V (duty bench, schematic, ss_cold, the supply sweep at the low
+  setting). A PMOS in series with each cross-coupled load, gated
+  by the input of its own side, limits the load while that side is pulled
+  down, as in a current-limited level shifter. CLK now switches full swing at
+  every supply from 1.08 to 1.32 V on the ring-alone bench at ss_cold, ss_hot,
+  tt and ff_hot (schematic). The limiters cost 3 to 5 % of ring frequency
+  through their tap load, and the duty at ff_hot, d = 0.8 V rose from 51 % to
+  55 % (open).
