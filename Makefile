@@ -4,7 +4,7 @@ CONFIG := signoff/islcountclock.toml
 PYTHON ?= python3
 CORNER ?= tt
 RUNS ?= build/runs
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: setup typical test pytest signoff lock ring-alone divider-alone
@@ -34,4 +34,4 @@ divider-alone: benches/divider_alone.sp
 ring-alone divider-alone:
 	mkdir -p $(RUNS)/$@
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RUNS)/$@/
-	cd $(RUNS)/$@ && ngspice -b $(CURDIR)/$< | tee run.log
+	cd $(RUNS)/$@ && ngspice -b $(CURDIR)/$< > run.log 2>&1; status=$$?; cat run.log; exit $$status

@@ -20,19 +20,20 @@ tran 20p 60n
 write duty_top.raw v(clk)
 
 * low setting, swept over the supply range
-* d = 0.62 V sits far enough under the 0.5 GHz step (near 0.69 V at ss_cold)
+* d = 0.66 V sits far enough under the 0.5 GHz step (near 0.69 V at ss_cold)
 * that the spread of d from the driver offsets keeps every sample under it.
-alterparam d = 0.62
+* The clock runs near 0.4 GHz here, so these runs last 80 ns.
+alterparam d = 0.66
 reset
-tran 20p 60n
+tran 20p 80n
 write duty_low_1p08.raw v(clk)
 alterparam vdd = 1.2
 reset
-tran 20p 60n
+tran 20p 80n
 write duty_low_1p20.raw v(clk)
 alterparam vdd = 1.32
 reset
-tran 20p 60n
+tran 20p 80n
 write duty_low_1p32.raw v(clk)
 rusage totcputime
 .endc

@@ -65,8 +65,8 @@ stand as rules for it and as rows on the open list.
        bench waited out the 300 ns wake
      - serious
      - Benches start from an operating point with EN high and the ring kicked,
-       and measure after about 10 ns. Only wake and duty start from EN low.
-     - run times in doc/runtimes.rst
+       and measure from 40 ns on. Only wake and duty start from EN low.
+     - the Run times note in doc/
    * - The self-test count overflows, and a dead clock passes
      - ff_hot, d = 0.8 V: about 385 counts in 1 us wrap 8 bits; with no CLK/8
        edges DONE never rises
@@ -92,8 +92,10 @@ stand as rules for it and as rows on the open list.
        sense divider pulls current out of RBOT, so the NMOS pass device has
        nothing to sink and its pole falls near 1.6 MHz
      - serious
-     - Two mirrored bleeders of 20 uA from the bias, one from RTOP to VSS and
-       one from VDD into RBOT, so both pass devices conduct at every d
+     - Two mirrored bleeders from the bias, one from RTOP to VSS and one from
+       VDD into RBOT, so both pass devices conduct at every d. They carry
+       40 uA, not 20 uA, because the wider bottom pass device leaks more than
+       20 uA at ff_hot
      - stability bench, whose sweep starts at d = 0
    * - A clock that dies at the second test setting can still be binned as a
        pass
