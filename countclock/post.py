@@ -19,11 +19,12 @@ from countclock.rawfile import RawFileError, read_raw
 SPAN_TOP = 0.8
 SPAN_STEP = 0.05
 
-# wake deck: EN rises at 1 ns, falls at 420 ns and rises again at 520 ns
-WAKE_ENABLES = (1.03e-9, 520.03e-9)
-WAKE_OFF = 420e-9
+# wake deck: the first run's EN rises at 1 ns, the second run's rises again at
+# 110 ns after a 100 ns disable, and the settled run keeps EN high throughout
+WAKE_RUNS = (("wake_first.raw", 1.03e-9), ("wake_second.raw", 110.03e-9))
 WAKE_DELAY = 300e-9
-WAKE_FINAL = 100e-9
+WAKE_WINDOW = 60e-9
+WAKE_SETTLED = 1e-3
 
 # A clock runs when it crosses 10 % and 90 % of VDD this often in the window.
 # Runs that start from an operating point are measured from 40 ns on, once the
@@ -100,43 +101,53 @@ def duty(folder, vdd):
         _print(figures)
         raise PostError("the counter clock does not run full swing at the top of the control range")
     figures["f_top_ghz"] = top[0] / 1e9
-    duties = [top[1]]
+    figures["duty_top_pct"] = top[1]
 
-    low_files = sorted(Path(folder).glob("duty_low_*.raw"))
-    if not low_files:
-        raise PostError(f"no duty_low_*.raw in {folder}")
-    for path in low_files:
-        time, clk = _wave(folder, path.name, "v(clk)")
-        supply = float(path.stem.split("_")[2].replace("p", "."))
-        low = full_swing(time, clk, supply)
-        if low is None:
-            raise PostError(f"the counter clock does not run full swing in {path.name}")
-        duties.append(low[1])
-        figures[f"duty_{path.stem[5:]}_pct"] = low[1]
-        if abs(supply - vdd) < 1e-6:
-            figures["f_bottom_ghz"] = low[0] / 1e9
-    if "f_bottom_ghz" not in figures:
-        raise PostError(f"no duty_low file at the corner's supply of {vdd} V")
-    figures["duty_min_pct"] = min(duties)
-    figures["duty_max_pct"] = max(duties)
+    time, clk = _wave(folder, "duty_low.raw", "v(clk)")
+    low = full_swing(time, clk, vdd)
+    if low is None:
+        _print(figures)
+        raise PostError("the counter clock does not run full swing at the low setting")
+    figures["f_bottom_ghz"] = low[0] / 1e9
+    figures["duty_low_pct"] = low[1]
+    figures["duty_min_pct"] = min(top[1], low[1])
+    figures["duty_max_pct"] = max(top[1], low[1])
     return figures
 
 
-def wake(folder, vdd):
-    time, tout = _wave(folder, "wake.raw", "v(tout)")
-    starts, each = cycle_frequencies(time, tout, vdd / 2, 0.4 * vdd)
-    ends = starts + 1.0 / each
-    final = each[starts >= time[-1] - WAKE_FINAL]
-    if len(final) < 2:
-        raise PostError("fewer than two divided-clock cycles in the last 100 ns")
-    reference = final.mean()
+def _window_frequency(starts, ends, each, begin, end):
+    chosen = each[(starts >= begin) & (ends <= end)]
+    if len(chosen) < 2:
+        raise PostError(f"fewer than two divided-clock cycles between {begin * 1e9:.0f} and {end * 1e9:.0f} ns")
+    return chosen.mean()
 
-    # A window with no whole cycle means the clock had not started: 100 %.
+
+def _cycles(folder, name, vdd):
+    time, tout = _wave(folder, name, "v(tout)")
+    starts, each = cycle_frequencies(time, tout, vdd / 2, 0.4 * vdd)
+    return time[-1], starts, starts + 1.0 / each, each
+
+
+def wake(folder, vdd):
+    # The reference is the settled run's last window, and only once the window
+    # before it agrees, because the loops' slowest tail runs for tens of ns.
+    stop, starts, ends, each = _cycles(folder, "wake_settled.raw", vdd)
+    earlier = _window_frequency(starts, ends, each, stop - 2 * WAKE_WINDOW, stop - WAKE_WINDOW)
+    reference = _window_frequency(starts, ends, each, stop - WAKE_WINDOW, stop)
+    drift = abs(earlier / reference - 1)
+    figures = {"f_final_mhz": reference / 1e6, "settled_drift_pct": 100 * drift}
+    if drift > WAKE_SETTLED:
+        _print(figures)
+        raise PostError(f"the settled run still drifts by {100 * drift:.3f} % between its last two windows")
+
+    # A run with no whole cycle after the delay means the clock had not started: 100 %.
     worst = 0.0
-    windows = ((WAKE_ENABLES[0] + WAKE_DELAY, WAKE_OFF), (WAKE_ENABLES[1] + WAKE_DELAY, time[-1]))
-    figures = {"f_final_mhz": reference / 1e6}
-    for number, (begin, end) in enumerate(windows, start=1):
-        chosen = each[(starts >= begin) & (ends <= end)]
+    for number, (name, enable) in enumerate(WAKE_RUNS, start=1):
+        try:
+            stop, starts, ends, each = _cycles(folder, name, vdd)
+            chosen = each[(starts >= enable + WAKE_DELAY) & (ends <= stop)]
+        except MeasureError:
+            chosen = np.array([])
         error = 100 * np.max(np.abs(chosen / reference - 1)) if len(chosen) else 100.0
         figures[f"cycles_enable{number}"] = len(chosen)
         figures[f"error_enable{number}_pct"] = error
