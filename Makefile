@@ -1,5 +1,6 @@
 # islcountclock: tests, signoff and the benches run by hand
 
+CONFIGS := signoff/islcountclock.toml signoff/core.toml
 CONFIG := signoff/islcountclock.toml
 PYTHON ?= python3
 CORNER ?= tt
@@ -7,13 +8,13 @@ RUNS ?= build/runs
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup typical test pytest signoff lock ring-alone divider-alone
+.PHONY: setup typical test pytest layout signoff lock plots ring-alone divider-alone duty-split rails-dc rails-wake rails-mismatch crossings
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # whole circuit at one corner: frequency and duty at the top of the control range, then power at 1.0 GHz
-typical:
+typical: layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
 	signoff sim $(CONFIG) power --corner tt
 
@@ -22,16 +23,32 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# the drawn core, written to build/gds before any run that simulates it
+layout:
+	$(PYTHON) layout/core.py
+
+# both configurations run whole, one after the other; the first failure is reported at the end
+signoff: layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# block benches at the crossings of the ranges, outside CI; figures go to doc/crossings.rst
+crossings: layout
+	signoff sim benches/crossings.toml stability startup core_ring core_divider -j 4 --out build/crossings
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
+plots: layout
+	$(PYTHON) doc/plot_layout.py
+
 # block benches outside CI, each in its own run folder; the corner is set in the deck
 ring-alone: benches/ring_alone.sp
 divider-alone: benches/divider_alone.sp
-ring-alone divider-alone:
+duty-split: benches/duty_split.sp
+rails-dc: benches/rails_dc.sp
+rails-wake: benches/rails_wake.sp
+rails-mismatch: benches/rails_mismatch.sp
+ring-alone divider-alone duty-split rails-dc rails-wake rails-mismatch:
 	mkdir -p $(RUNS)/$@
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RUNS)/$@/
 	cd $(RUNS)/$@ && ngspice -b $(CURDIR)/$< > run.log 2>&1; status=$$?; cat run.log; exit $$status

@@ -10,7 +10,7 @@ set num_threads=1
 * from EN low, top of the control range
 alterparam enstart = 0
 reset
-tran 20p 400n
+tran 20p 250n
 write duty_start.raw v(clk)
 
 * top of the control range, EN high from the start
@@ -19,22 +19,14 @@ reset
 tran 20p 60n
 write duty_top.raw v(clk)
 
-* low setting, swept over the supply range
+* low setting
 * d = 0.66 V sits far enough under the 0.5 GHz step (near 0.69 V at ss_cold)
 * that the spread of d from the driver offsets keeps every sample under it.
-* The clock runs near 0.4 GHz here, so these runs last 80 ns.
+* The clock runs near 0.4 GHz here, so this run lasts 80 ns.
 alterparam d = 0.66
 reset
 tran 20p 80n
-write duty_low_1p08.raw v(clk)
-alterparam vdd = 1.2
-reset
-tran 20p 80n
-write duty_low_1p20.raw v(clk)
-alterparam vdd = 1.32
-reset
-tran 20p 80n
-write duty_low_1p32.raw v(clk)
+write duty_low.raw v(clk)
 rusage totcputime
 .endc
 .end

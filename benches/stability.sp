@@ -1,6 +1,9 @@
-* islcountclock rail driver loop stability testbench
+* stability: loop-break AC of both rail drivers over the control range, ring replaced by a matched sink
 
-.param d=0.4
+.param d = 0.4
+.param sinkw = 1u
+.param dring = 0.4
+.csparam vmid = {vmid}
 
 .include circuits/countclock.spice
 
@@ -9,12 +12,30 @@ vmid VMIDS 0 {vmid}
 vctrl VCTRLS 0 {vmid + d/2}
 
 * ring stand-in
-* A diode-connected NMOS across the rails draws nothing below d = 0.3 V and
-* about 200 uA at d = 0.68 V, tt, much like the ring's average current.
+* A diode-connected NMOS across the rails, widened at each step until it draws the
+* ring's own average current at that d, measured below on the same corner.
 .subckt ringsink RTOP RBOT VSS
 vsense RTOP DRAIN 0
-xm DRAIN DRAIN RBOT VSS sg13_lv_nmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
+xm DRAIN DRAIN RBOT VSS sg13_lv_nmos w={sinkw} l=0.13u ng={ceil(sinkw/4u)}
++ as={0.34u*sinkw} ad={0.34u*sinkw} ps={2*sinkw + 0.68u*ceil(sinkw/4u)} pd={2*sinkw + 0.68u*ceil(sinkw/4u)}
 .ends ringsink
+
+* ring current at d
+* The ring and its restorer on stiff rails at the loop's own d, beside a 1 um unit of the sink.
+vtopc TOPC 0 {vmid + dring/2}
+vbotc BOTC 0 {vmid - dring/2}
+rtopc TOPC RTOPC 10
+rbotc BOTC RBOTC 10
+ctopc RTOPC 0 2p
+cbotc RBOTC 0 2p
+cxc RTOPC RBOTC 0.5p
+xringc RTOPC RBOTC VMIDS 0 PC1 PC2 PC3 PC4 PC5 PC6 PC7 ring
+xrestc VDD 0 VDD PC1 PC2 PC3 PC4 PC5 PC6 PC7 CLKC CKDIVC restorer
+cclkc CLKC 0 50f
+cdivc CKDIVC 0 5f
+vunit TOPC UNITD 0
+xunit UNITD UNITD BOTC 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ic v(pc1)={vmid - dring/2} v(pc2)={vmid + dring/2} v(pc3)={vmid - dring/2} v(pc4)={vmid + dring/2}
 
 * top loop open at SNSTOP
 ren1 VDD EN1 1k
@@ -40,16 +61,60 @@ vinj2 INJ2 0 dc 0 ac 1
 set num_threads=1
 let top_worst = 360
 let bottom_worst = 360
+let sink_worst = 0
 let step = 0
 while step < 9
   let dval = 0.1*step
   alterparam d = $&dval
+  alterparam dring = $&dval
+  alterparam sinkw = 0.15u
   reset
+
+  * ring current over two whole periods where the ring runs, else over the last 8 ns
+  * Below 0.5 V it draws under 1 uA against the 40 uA bleeders, so the sink stays at its narrowest.
+  * The ring is run at the d that the loops settle to, which carries the drivers' offsets.
+  set iring_text = "0"
+  set ring_runs = 0
+  if dval > 0.45
+    op
+    let dloop = v(rtop1) - v(rbot1)
+    alterparam dring = $&dloop
+    reset
+    * Trapezoidal steps ring on the stiff bench rails and shrink the time step to 0.5 ps.
+    option method=gear
+    tran 20p 12n
+    let iring_wave = -i(vtopc) - i(vunit)
+    meas tran iunit avg i(vunit) from=6n to=12n
+    meas tran iwindow avg iring_wave from=4n to=12n
+    let iring = iwindow
+    let tring1 = 0
+    let tring3 = 0
+    meas tran tring1 when v(pc1)=$&vmid rise=1 td=3n
+    meas tran tring3 when v(pc1)=$&vmid rise=3 td=3n
+    if tring3 > tring1
+      meas tran iperiods avg iring_wave from=$&tring1 to=$&tring3
+      let iring = iperiods
+      set ring_runs = 1
+    end
+    let iring_ua = 1e6*iring
+    set iring_text = "$&iring_ua"
+    let wsink = 1e-6*iring/iunit
+    alterparam sinkw = $&wsink
+    reset
+  end
   op
   let isink_ua = 1e6*i(v.xsink1.vsense)
   let dtop = v(rtop1) - v(rbot1)
   let dbot = v(rtop2) - v(rbot2)
-  echo "isink_d0p$&step = $&isink_ua"
+  if $ring_runs = 1
+    let sink_error = 100*abs(isink_ua/$iring_text - 1)
+    echo "iring_ua_d0p$&step = $iring_text"
+    echo "sink_error_pct_d0p$&step = $&sink_error"
+    if sink_error > sink_worst
+      let sink_worst = sink_error
+    end
+  end
+  echo "isink_ua_d0p$&step = $&isink_ua"
   echo "d_top_loop_d0p$&step = $&dtop"
   echo "d_bottom_loop_d0p$&step = $&dbot"
   ac dec 40 10k 2G
@@ -90,6 +155,7 @@ while step < 9
 end
 echo "top_pm_deg = $&top_worst"
 echo "bottom_pm_deg = $&bottom_worst"
+echo "sink_error_pct = $&sink_worst"
 rusage time
 .endc
 .end

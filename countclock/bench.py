@@ -79,9 +79,10 @@ write {name}.raw v(clk) i(vsupply)
         return read_raw(self.folder / f"{name}.raw")
 
     def frequency(self, d, vdd):
-        """Counter-clock frequency at d, 0 where it does not run full swing; keeps the waves."""
+        """Counter-clock frequency at d, 0 where it does not run full swing; keeps the waves and duty."""
         self.last = self.run(d, vdd)
         running = full_swing(self.last["time"], self.last["v(clk)"], vdd)
+        self.duty = running[1] if running else None
         return running[0] if running else 0.0
 
 
@@ -117,12 +118,18 @@ def supply(macro):
     d, _ = find_control(macro, 0.75e9, macro.vdd)
     figures = {"d_v": d}
     measured = []
+    duties = []
     for vdd in SUPPLIES:
         f = macro.frequency(d, vdd)
         if f <= 0:
             raise PostError(f"the clock does not run at {vdd} V")
-        figures[f"f_{vdd:.2f}".replace(".", "p") + "_ghz"] = f / 1e9
+        tag = f"{vdd:.2f}".replace(".", "p")
+        figures[f"f_{tag}_ghz"] = f / 1e9
+        figures[f"duty_{tag}_pct"] = macro.duty
         measured.append(f)
+        duties.append(macro.duty)
+    figures["duty_min_pct"] = min(duties)
+    figures["duty_max_pct"] = max(duties)
     at_corner = macro.frequency(d, macro.vdd) if macro.vdd not in SUPPLIES else measured[SUPPLIES.index(macro.vdd)]
     figures["shift_pct"] = 100 * (max(measured) - min(measured)) / at_corner
     return figures
