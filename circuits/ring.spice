@@ -47,13 +47,4 @@ xmn7a P7 P6 RBOT VSS sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.
 xmp7b P7 P4 RTOP VMID sg13_lv_pmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
 xmn7b P7 P4 RBOT VSS sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
 
-* tap wiring
-xw1 P1 VSS cparasitic c=3f
-xw2 P2 VSS cparasitic c=3f
-xw3 P3 VSS cparasitic c=3f
-xw4 P4 VSS cparasitic c=3f
-xw5 P5 VSS cparasitic c=3f
-xw6 P6 VSS cparasitic c=3f
-xw7 P7 VSS cparasitic c=3f
-
 .ends ring
