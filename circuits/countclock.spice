@@ -9,21 +9,23 @@
 xbias VDD VSS EN ENB NB PB RTOP RBOT bias
 
 * drivers
-xtop VDD VSS EN VCTRL RTOP SNSTOP NB railtop
-xbot VDD VSS ENB VMID RTOP RBOT DIVBOT SNSBOT PB railbottom
+xtop VDD VSS EN ENB VCTRL RTOP SNSTOP NB railtop
+xbot VDD VSS EN ENB VMID RTOP RBOT DIVBOT SNSBOT PB railbottom
 
 * decoupling, 2 pF from each rail to VSS and 0.5 pF across
 xcdtop RTOP VSS cap_cmim w=36.5u l=36.5u
 xcdbot RBOT VSS cap_cmim w=36.5u l=36.5u
 xcdx RTOP RBOT cap_cmim w=18.3u l=18.3u
 
-* The rail short stops the ring at once when EN falls. Without it the
-* decoupling keeps d charged and the ring runs down with runt edges.
-xshort RTOP ENB RBOT VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* Both rails rest on VMID while EN is low, so that the drivers start from d = 0
-* rather than from discharged rails.
-xhold RTOP ENB VMID VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* rail short and VMID hold
+* The short stops the ring at once when EN falls, and the hold starts the
+* drivers from d = 0 rather than from discharged rails. Both are CMOS
+* switches because at 0.54 V an NMOS alone has only 0.07 V of gate drive at
+* ss_cold, and the rails sagged to 0.50 V under the dividers' current.
+xshortn RTOP ENB RBOT VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+xshortp RTOP EN RBOT VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xholdn RTOP ENB VMID VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+xholdp RTOP EN VMID VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
 
 * wire loads
 xwtop RTOP VSS cparasitic c=20f

@@ -1,66 +1,74 @@
 * islcountclock bottom-rail driver
 
-.subckt railbottom VDD VSS ENB VMID RTOP RBOT DIV SNS PB
+.subckt railbottom VDD VSS EN ENB VMID RTOP RBOT DIV SNS PB
 
 * sense divider, DIV = (RTOP + RBOT)/4
-* Every resistor is the same 136 kohm unit (about 2 uA from the rails), so
-* DIV to VSS is two series pairs in parallel.
-xrt1 RTOP TOPMID VSS rhigh w=1u l=100u b=0
-xrt2 TOPMID DIV VSS rhigh w=1u l=100u b=0
-xrb1 RBOT BOTMID VSS rhigh w=1u l=100u b=0
-xrb2 BOTMID DIV VSS rhigh w=1u l=100u b=0
-xrd1 DIV DIVMID1 VSS rhigh w=1u l=100u b=0
-xrd2 DIVMID1 VSS VSS rhigh w=1u l=100u b=0
-xrd3 DIV DIVMID2 VSS rhigh w=1u l=100u b=0
-xrd4 DIVMID2 VSS VSS rhigh w=1u l=100u b=0
+* Every resistor is the same 140 kohm rppd unit (about 2 uA from the rails),
+* so DIV to VSS is two series pairs in parallel. rppd matches three times
+* better than rhigh per area; with 1u/100u rhigh units the dividers alone
+* gave sigma(d) of 2.2 mV.
+xrt1 RTOP TOPMID VSS rppd w=1u l=520u b=0  $ sigma 0.07 %
+xrt2 TOPMID DIV VSS rppd w=1u l=520u b=0
+xrb1 RBOT BOTMID VSS rppd w=1u l=520u b=0
+xrb2 BOTMID DIV VSS rppd w=1u l=520u b=0
+xrd1 DIV DIVMID1 VSS rppd w=1u l=520u b=0
+xrd2 DIVMID1 VSS VSS rppd w=1u l=520u b=0
+xrd3 DIV DIVMID2 VSS rppd w=1u l=520u b=0
+xrd4 DIVMID2 VSS VSS rppd w=1u l=520u b=0
 
 * reference divider, VMID/2
 * A copy of the sense divider with both inputs on VMID, so that DIV and REF
-* have the same source impedance and capacitance. The tail's jump at enable
-* then couples into both pair gates alike. With a lighter REF network it
-* pushed REF up by 0.15 V and the rails took 500 ns to settle.
-xrm1 VMID REFMID1 VSS rhigh w=1u l=100u b=0
-xrm2 REFMID1 REF VSS rhigh w=1u l=100u b=0
-xrm3 VMID REFMID2 VSS rhigh w=1u l=100u b=0
-xrm4 REFMID2 REF VSS rhigh w=1u l=100u b=0
-xrm5 REF REFMID3 VSS rhigh w=1u l=100u b=0
-xrm6 REFMID3 VSS VSS rhigh w=1u l=100u b=0
-xrm7 REF REFMID4 VSS rhigh w=1u l=100u b=0
-xrm8 REFMID4 VSS VSS rhigh w=1u l=100u b=0
+* have the same source impedance and capacitance and the pair's enable kick
+* lands on both alike.
+xrm1 VMID REFMID1 VSS rppd w=1u l=520u b=0
+xrm2 REFMID1 REF VSS rppd w=1u l=520u b=0
+xrm3 VMID REFMID2 VSS rppd w=1u l=520u b=0
+xrm4 REFMID2 REF VSS rppd w=1u l=520u b=0
+xrm5 REF REFMID3 VSS rppd w=1u l=520u b=0
+xrm6 REFMID3 VSS VSS rppd w=1u l=520u b=0
+xrm7 REF REFMID4 VSS rppd w=1u l=520u b=0
+xrm8 REFMID4 VSS VSS rppd w=1u l=520u b=0
 
 * divider capacitors
-* The pair's gate (about 0.39 pF at tt) completes the 2:1:1 ratio on DIV and
-* on REF, so each gets that much less MIM to VSS.
+* The pair's gate completes the 2:1:1 ratio on DIV and on REF, so each gets
+* that much less MIM to VSS.
 xct RTOP DIV cap_cmim w=25.8u l=25.8u  $ 1 pF
-xcb RBOT DIV cap_cmim w=25.8u l=25.8u  $ 1 pF, matches xct
-xcd DIV VSS cap_cmim w=32.8u l=32.8u  $ 2 pF less the 0.39 pF pair gate
-xcm1 VMID REF cap_cmim w=25.8u l=25.8u  $ matches xct
-xcm2 VMID REF cap_cmim w=25.8u l=25.8u  $ matches xcb
-xcr REF VSS cap_cmim w=32.8u l=32.8u  $ matches xcd
+xcb RBOT DIV cap_cmim w=25.8u l=25.8u  $ 1 pF
+xcd DIV VSS cap_cmim w=31.3u l=31.3u  $ 2 pF less the pair gate
+xcm1 VMID REF cap_cmim w=25.8u l=25.8u
+xcm2 VMID REF cap_cmim w=25.8u l=25.8u
+xcr REF VSS cap_cmim w=31.3u l=31.3u
 
 * input pair, wells tied to the tail
-xmin1 FOLD SNS TAIL TAIL sg13_lv_pmos w=60u l=2u ng=12 as=11.9p ad=10.2p ps=74.76u pd=64.08u  $ 120 um2, moderate inversion for speed
-xmin2 GATE REF TAIL TAIL sg13_lv_pmos w=60u l=2u ng=12 as=11.9p ad=10.2p ps=74.76u pd=64.08u  $ matches xmin1
+xmin1 FOLD SNS TAIL TAIL sg13_lv_pmos w=80u l=3u ng=16 as=15.3p ad=13.6p ps=96.12u pd=85.44u  $ 240 um2, sigma(Vos) 0.2 mV
+xmin2 GATE REF TAIL TAIL sg13_lv_pmos w=80u l=3u ng=16 as=15.3p ad=13.6p ps=96.12u pd=85.44u
 
 * mirror load
-xmld1 FOLD FOLD VSS VSS sg13_lv_nmos w=40u l=5u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u  $ W/L 8 lets GATE fall to 0.1 V at ff_hot
-xmld2 GATE FOLD VSS VSS sg13_lv_nmos w=40u l=5u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u  $ matches xmld1
+xmld1 FOLD FOLD VSS VSS sg13_lv_nmos w=48u l=8u ng=8 as=10.2p ad=8.16p ps=63.4u pd=50.72u  $ W/L 6 for pair headroom, 384 um2 for matching
+xmld2 GATE FOLD VSS VSS sg13_lv_nmos w=48u l=8u ng=8 as=10.2p ad=8.16p ps=63.4u pd=50.72u
 
-* tail, four bias units
-* The divider scales this loop gain by 1/4, so the pair gets twice the top
-* tail current.
-xmtail1 TAIL PB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ bias unit
-xmtail2 TAIL PB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ bias unit
-xmtail3 TAIL PB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ bias unit
-xmtail4 TAIL PB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ bias unit
+* tail, eight bias units (40 uA)
+xmtail1 TAIL PB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtail2 TAIL PB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtail3 TAIL PB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtail4 TAIL PB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtail5 TAIL PB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtail6 TAIL PB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtail7 TAIL PB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtail8 TAIL PB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* tail pre-bias while disabled
+* A trickle keeps the pair barely on, so TAIL starts a little below its
+* operating voltage. From a dead tail the enable step kicked REF by 40 mV,
+* which then decayed with the divider time constant, not the loop's.
+xmtpre TAIL EN VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ under 1 uA at ff_hot
 
 * pass device
-* L = 0.3u carries three times the current of minimum L at the same gate
-* drive (halo implant).
-xmpass RBOT GATE VSS VSS sg13_lv_nmos w=45u l=0.3u ng=9 as=8.5p ad=8.5p ps=53.4u pd=53.4u  $ 300 uA at 0.14 V, ss_cold; wider lets ff_hot leak past the bleeder at d = 0
+xmpass RBOT GATE VSS VSS sg13_lv_nmos w=90u l=0.3u ng=18 as=17p ad=15.3p ps=106.8u pd=96.12u  $ saturated at 300 uA, ff_hot
 
-* Miller capacitor
-xcc GATE RBOT cap_cmim w=24.5u l=24.5u  $ 0.9 pF, 55 deg at ff_hot
+* Miller capacitor with nulling resistor
+xrz GATE MILLER VSS rhigh w=1u l=7.5u b=0  $ 11 kohm, zero near 24 MHz
+xcc MILLER RBOT cap_cmim w=20u l=20u  $ 0.6 pF, 7 to 10 MHz at the slow corners
 
 * disable
 xmoff GATE ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ only holds a static gate

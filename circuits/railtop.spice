@@ -1,45 +1,44 @@
 * islcountclock top-rail driver
 
-.subckt railtop VDD VSS EN VCTRL RTOP SNS NB
+.subckt railtop VDD VSS EN ENB VCTRL RTOP SNS NB
 
 * input pair
-* A moderate-inversion pair keeps the unity gain in the MHz range. A longer
-* pair in strong inversion gave a lower tail but only 1 MHz.
-xmin1 FOLD SNS TAIL VSS sg13_lv_nmos w=20u l=4u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u  $ 80 um2, sigma(Vos) near 0.8 mV
-xmin2 GATE VCTRL TAIL VSS sg13_lv_nmos w=20u l=4u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u  $ matches xmin1
+* A low W/L raises the gate-source drop and lowers the common source, so
+* both drains stay near saturation with VCTRL at 0.94 V and VDD at 1.08 V.
+xmin1 FOLD SNS TAIL VSS sg13_lv_nmos w=10u l=10u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u  $ 100 um2, sigma(Vos) 0.55 mV
+xmin2 GATE VCTRL TAIL VSS sg13_lv_nmos w=10u l=10u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 
 * mirror load
-* A low source-gate drop keeps FOLD high. With W/L 8 the pair left saturation
-* at ss_hot, d = 0.8 V, and the loop held a false state with RTOP near 1.0 V.
-xmld1 FOLD FOLD VDD VDD sg13_lv_pmos w=64u l=2u ng=16 as=12.24p ad=10.88p ps=82.9u pd=73.7u  $ W/L 32, input range to 0.94 V at ss_hot
-xmld2 GATE FOLD VDD VDD sg13_lv_pmos w=64u l=2u ng=16 as=12.24p ad=10.88p ps=82.9u pd=73.7u  $ matches xmld1
+* W/L 48 keeps FOLD high for the pair. The gate area sets the mirror pole,
+* which cost 15 degrees at light load with 96u/2u and 7 at ff_hot with 68u/1.4u.
+xmld1 FOLD FOLD VDD VDD sg13_lv_pmos w=48u l=1u ng=12 as=9.52p ad=8.16p ps=60.76u pd=52.08u  $ W/L 48 at a quarter of the 96u/2u gate area
+xmld2 GATE FOLD VDD VDD sg13_lv_pmos w=48u l=1u ng=12 as=9.52p ad=8.16p ps=60.76u pd=52.08u
 
 * tail, eight mirror units (40 uA)
-* The tail sets the Miller slew, 16 V/us with 2.5 pF. At 10 uA the rails took
-* about 500 ns to come up after enable, and the bleeders inverted them meanwhile.
-xmtail1 TAIL NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ bias unit
-xmtail2 TAIL NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ bias unit
-xmtail3 TAIL NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ bias unit
-xmtail4 TAIL NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ bias unit
-xmtail5 TAIL NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ bias unit
-xmtail6 TAIL NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ bias unit
-xmtail7 TAIL NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ bias unit
-xmtail8 TAIL NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ bias unit
+xmtail1 TAIL NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtail2 TAIL NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtail3 TAIL NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtail4 TAIL NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtail5 TAIL NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtail6 TAIL NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtail7 TAIL NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtail8 TAIL NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pass device
-* At ss_cold, d = 0.8 V it must carry about 300 uA with 0.14 V across it and
-* only 0.5 V of gate drive. L = 0.3u gives twice the current of minimum L
-* here (halo implant), and 5 um fingers avoid the model's wide-device bin.
-xmpass RTOP GATE VDD VDD sg13_lv_pmos w=900u l=0.3u ng=180 as=154.7p ad=153p ps=975.6u pd=964.8u  $ ss_cold, d = 0.8 V load
+xmpass RTOP GATE VDD VDD sg13_lv_pmos w=900u l=0.3u ng=180 as=154.7p ad=153p ps=971.9u pd=961.2u  $ moderate inversion at full load
 
 * Miller capacitor with nulling resistor
-* The resistor moves the zero into the left half plane and buys back the margin
-* that the larger tail current takes.
-xrz GATE MILLER VSS rhigh w=1u l=2u b=0  $ 3.1 kohm at tt
-xcc MILLER RTOP cap_cmim w=40.8u l=40.8u  $ 2.5 pF against the 2.2 pF pass gate
+xrz GATE MILLER VSS rhigh w=1u l=5u b=0  $ 8 kohm, zero near 20 MHz
+xcc MILLER RTOP cap_cmim w=24u l=24u  $ 0.85 pF, 8 to 11 MHz at ss_cold
 
-* disable
-xmoff GATE EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ only holds a static gate
+* gate pre-bias while disabled
+* A tenth-size replica of the pass device holds GATE one threshold below VDD,
+* so the pass device already carries a few uA at enable. From VDD the gate
+* needed 60 ns to slew down, and the bleeders pulled the rails inverted meanwhile.
+xmrep PRE PRE VDD VDD sg13_lv_pmos w=90u l=0.3u ng=18 as=17p ad=15.3p ps=106.8u pd=96.12u  $ pass / 10
+xrrep PRE PREFEED VSS rhigh w=0.5u l=1000u b=0  $ 0.2 to 0.3 uA
+xmrepen PREFEED ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpre GATE EN PRE VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
 xwgate GATE VSS cparasitic c=5f

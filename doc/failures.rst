@@ -118,3 +118,44 @@ Restorer stuck at the high supply
   tt and ff_hot (schematic). The limiters cost 3 to 5 % of ring frequency
   through their tap load, and the duty at ff_hot, d = 0.8 V rose from 51 % to
   55 % (open).
+
+Stability bench stalled on the ring's transient
+  The stability bench now runs the ring and its restorer for 12 ns at each d
+  to measure the current that its sink must draw. With trapezoidal
+  integration on the stiff bench rails (10 ohm into 2 pF) the time step fell
+  to 0.5 ps once the ring ran, and one 12 ns run took over five minutes. The
+  bench switches to gear for that transient only, which takes about 5 s, and
+  the whole bench about 40 s a corner.
+
+Sink current measured at the wrong d
+  The sink was first scaled from the ring's current at the commanded d, but
+  the loop copies settle a few mV away from it, and the diode sink follows d
+  steeply. The sink then drew 10 to 30 % more than the ring at ss_hot. The
+  ring is now run at the d that the loop copies settle to, and the bench
+  prints the error (7.4 % at ss_cold, schematic, first drivers).
+
+Ring wiring on a track channel
+  The first drawing of the ring put the seven node tracks in a channel
+  between the PMOS and NMOS rows, in stage order at minimum space. Nearly
+  opposite phases then sat side by side, each node carried 11.2 fF, and the
+  ring ran 15 % slow. Phase-ordered tracks at a 0.8 um pitch and columns
+  beside columns of their own net brought it to 9.8 fF a node and
+  1.081 GHz at ss_cold, d = 0.8 V (extracted ring and restorer, core_ring
+  bench), still short of the 1.1 GHz sizing gate.
+
+Restorer stopped with long tracks
+  With full-length tracks and the dummies in the middle of the row, the
+  latch node outa carried 15.7 fF and compb 13.6 fF, and CLK never toggled at
+  ss_cold (extracted). Trimmed tracks brought them to 9.3 and 6.2 fF and the
+  clock back, but the duty then read 44.0 % at tt and 91.6 % at ss_hot with
+  52.9 % swing (core_ring bench, extracted). The restorer is drawn again
+  compactly (open until then).
+
+Kit layout traps
+  The buried n-layer that the kit adds under wide wells left 0.48 um slivers
+  where an ntap's own buried layer stuck out, so the end taps now sit 1 um in
+  from the well edge. Evenly spaced taps fell off the 5 nm grid and are now
+  rounded to 10 nm. The 0.22 um NMOS PCell is dog-boned with its Metal1 20 nm
+  inside the device, so a rail strap missed it and LVS saw an open; straps
+  now cover the whole contact strip, and via landings on 0.3 um devices were
+  enlarged to 0.30 by 0.32 um for M1.d.
