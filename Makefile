@@ -8,7 +8,7 @@ RUNS ?= build/runs
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup typical test pytest layout signoff lock plots ring-alone divider-alone duty-split rails-dc rails-wake rails-mismatch crossings
+.PHONY: setup typical test pytest layout signoff lock plots ring-alone divider-alone duty-split nominal-copies rails-dc rails-wake rails-mismatch crossings
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -48,6 +48,12 @@ duty-split: benches/duty_split.sp
 rails-dc: benches/rails_dc.sp
 rails-wake: benches/rails_wake.sp
 rails-mismatch: benches/rails_mismatch.sp
+# the duty split also needs copies of the ring and the restorer without mismatch
+duty-split: nominal-copies
+nominal-copies:
+	mkdir -p $(RUNS)/duty-split
+	$(PYTHON) benches/nominal_copies.py $(RUNS)/duty-split/nominal.spice
+
 ring-alone divider-alone duty-split rails-dc rails-wake rails-mismatch:
 	mkdir -p $(RUNS)/$@
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RUNS)/$@/
