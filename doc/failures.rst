@@ -159,3 +159,25 @@ Kit layout traps
   inside the device, so a rail strap missed it and LVS saw an open; straps
   now cover the whole contact strip, and via landings on 0.3 um devices were
   enlarged to 0.30 by 0.32 um for M1.d.
+
+Duty spread at the low setting (three resizes)
+  The duty split deck (ring and restorer on stiff rails, ss_cold, 1.08 V,
+  d = 0.66 V, 20 seeds, schematic) gives 46.83 to 51.09 % with mismatch in
+  the restorer alone, 47.64 to 51.61 % in the ring alone and 45.11 to 51.29 %
+  in both. The limiter PMOS suspected first move the duty by only 0.24 points
+  per sigma. The largest single term is the interpolator NMOS xmixa2n (0.99
+  points per sigma), because the fighting interpolator pairs settle at the
+  NAND threshold. Three resizes of the interpolators were tried. A 0.26 um
+  NMOS length gave 45.60 to 52.62 % but 52.1 % nominal at tt. Long NMOS and
+  PMOS (0.22u/0.52u and 0.6u/0.195u) gave 45.09 to 51.07 % and again 52.1 % at
+  tt, because long devices stop tracking the short ones across corners. A
+  wider pair (0.6u/0.78u and 1.8u/0.26u) drew 314 uW against the 200 uW
+  budget. The restorer was kept. The ring's own mismatch leaves little room
+  inside 47 to 53 %, so a restorer that is less sensitive to the ring's
+  timing is the next step (open).
+
+Sensitivity runs that changed nothing
+  Threshold shifts through alter on @p.xrest... paths did nothing, because the
+  kit's OSDI devices sit under @n. whatever their type, and the runs returned
+  the nominal duty. A sensitivity of exactly zero is now checked before it is
+  believed.
