@@ -3,31 +3,32 @@
 .subckt railbottom VDD VSS EN ENB VMID RTOP RBOT DIV SNS PB
 
 * sense divider, DIV = (RTOP + RBOT)/4
-* Every resistor is the same 140 kohm rppd unit (about 2 uA from the rails),
-* so DIV to VSS is two series pairs in parallel. rppd matches three times
-* better than rhigh per area; with 1u/100u rhigh units the dividers alone
-* gave sigma(d) of 2.2 mV.
-xrt1 RTOP TOPMID VSS rppd w=1u l=520u b=0  $ sigma 0.07 %
-xrt2 TOPMID DIV VSS rppd w=1u l=520u b=0
-xrb1 RBOT BOTMID VSS rppd w=1u l=520u b=0
-xrb2 BOTMID DIV VSS rppd w=1u l=520u b=0
-xrd1 DIV DIVMID1 VSS rppd w=1u l=520u b=0
-xrd2 DIVMID1 VSS VSS rppd w=1u l=520u b=0
-xrd3 DIV DIVMID2 VSS rppd w=1u l=520u b=0
-xrd4 DIVMID2 VSS VSS rppd w=1u l=520u b=0
+* Every resistor is the same 35 kohm rppd unit, so DIV to VSS is two series
+* pairs in parallel. The low value puts both divider time constants near
+* 70 ns, so the pair's enable kick is gone by the time the clock is used;
+* 140 kohm units left a 280 ns tail. rppd matches three times better than
+* rhigh per area, and the 2u/260u unit keeps the area of the old one.
+xrt1 RTOP TOPMID VSS rppd w=2u l=260u b=0  $ sigma 0.07 %
+xrt2 TOPMID DIV VSS rppd w=2u l=260u b=0
+xrb1 RBOT BOTMID VSS rppd w=2u l=260u b=0
+xrb2 BOTMID DIV VSS rppd w=2u l=260u b=0
+xrd1 DIV DIVMID1 VSS rppd w=2u l=260u b=0
+xrd2 DIVMID1 VSS VSS rppd w=2u l=260u b=0
+xrd3 DIV DIVMID2 VSS rppd w=2u l=260u b=0
+xrd4 DIVMID2 VSS VSS rppd w=2u l=260u b=0
 
 * reference divider, VMID/2
 * A copy of the sense divider with both inputs on VMID, so that DIV and REF
 * have the same source impedance and capacitance and the pair's enable kick
-* lands on both alike.
-xrm1 VMID REFMID1 VSS rppd w=1u l=520u b=0
-xrm2 REFMID1 REF VSS rppd w=1u l=520u b=0
-xrm3 VMID REFMID2 VSS rppd w=1u l=520u b=0
-xrm4 REFMID2 REF VSS rppd w=1u l=520u b=0
-xrm5 REF REFMID3 VSS rppd w=1u l=520u b=0
-xrm6 REFMID3 VSS VSS rppd w=1u l=520u b=0
-xrm7 REF REFMID4 VSS rppd w=1u l=520u b=0
-xrm8 REFMID4 VSS VSS rppd w=1u l=520u b=0
+* lands on both alike. It draws about 7.7 uA from VMID.
+xrm1 VMID REFMID1 VSS rppd w=2u l=260u b=0
+xrm2 REFMID1 REF VSS rppd w=2u l=260u b=0
+xrm3 VMID REFMID2 VSS rppd w=2u l=260u b=0
+xrm4 REFMID2 REF VSS rppd w=2u l=260u b=0
+xrm5 REF REFMID3 VSS rppd w=2u l=260u b=0
+xrm6 REFMID3 VSS VSS rppd w=2u l=260u b=0
+xrm7 REF REFMID4 VSS rppd w=2u l=260u b=0
+xrm8 REFMID4 VSS VSS rppd w=2u l=260u b=0
 
 * divider capacitors
 * The pair's gate completes the 2:1:1 ratio on DIV and on REF, so each gets

@@ -32,13 +32,16 @@ xrz GATE MILLER VSS rhigh w=1u l=5u b=0  $ 8 kohm, zero near 20 MHz
 xcc MILLER RTOP cap_cmim w=24u l=24u  $ 0.85 pF, 8 to 11 MHz at ss_cold
 
 * gate pre-bias while disabled
-* A tenth-size replica of the pass device holds GATE one threshold below VDD,
-* so the pass device already carries a few uA at enable. From VDD the gate
-* needed 60 ns to slew down, and the bleeders pulled the rails inverted meanwhile.
-xmrep PRE PRE VDD VDD sg13_lv_pmos w=90u l=0.3u ng=18 as=17p ad=15.3p ps=106.8u pd=96.12u  $ pass / 10
+* While enabled, xcpre charges to VDD. When EN falls it is dumped onto GATE,
+* which lifts the gate past its pre-bias in a few ns and turns the pass device
+* off before the rail short can pull its current into VMID. The half-size
+* diode and the small feed then settle GATE one threshold below VDD.
+xmrep PRE PRE VDD VDD sg13_lv_pmos w=450u l=0.3u ng=90 as=78.2p ad=76.5p ps=491.3u pd=480.6u  $ pass / 2
 xrrep PRE PREFEED VSS rhigh w=0.5u l=1000u b=0  $ 0.2 to 0.3 uA
 xmrepen PREFEED ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpre GATE EN PRE VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmprechg PRE ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcpre PRE VSS cap_cmim w=44.7u l=44.7u  $ 3 pF, near the gate's own
+xmpre GATE EN PRE VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u  $ carries the dump
 
 * wire loads
 xwgate GATE VSS cparasitic c=5f
