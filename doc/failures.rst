@@ -181,3 +181,42 @@ Sensitivity runs that changed nothing
   kit's OSDI devices sit under @n. whatever their type, and the runs returned
   the nominal duty. A sensitivity of exactly zero is now checked before it is
   believed.
+
+Top loop margin at light load with the new load
+  The second plan's top load (96u/2u) put about 3 pF on the mirror node, and
+  at d = 0 the top tail ran in triode, so the mirror pole sat near the unity
+  gain: 39.7 degrees at ff_hot, 43.8 at tt (stability bench, schematic). The
+  plan blamed the pass device's output pole, and its two remedies (a
+  doubled bleeder, a 16 kohm nulling resistor) gave only 45.7 and 44.3
+  degrees. A 48u/1u load (same W/L, a quarter of the area) gives 58.9 degrees
+  at ff_hot, at the cost of the top pair's offset.
+
+Rails inverted by the bleeders at enable
+  With the top pass gate pulled to VDD while disabled, it slewed for about
+  60 ns after enable (23 uA into about 4.6 pF) while the bleeders pulled d to
+  -318 mV at ss_cold (rails alone, schematic). The gate is now pre-biased
+  while disabled from a replica of the pass device, and the bleeder gates
+  follow NB and PB through an RC of 30 to 50 ns, so the bleeders start after
+  the pass devices conduct. The rails now start the right way.
+
+Pass device left on when EN falls
+  With only the replica to lift it, the top pass gate fell further when EN
+  dropped, because the rail short pulled RTOP down and the Miller capacitor
+  dragged GATE with it. About 240 uA then flowed through the VMID hold into
+  the VMID pin, which rose to 0.79 V and stayed above 0.55 V for 335 ns at
+  ss_cold; a 20 ns EN pulse missed the wake row by about 7 % (rails alone,
+  schematic). A 3 pF capacitor charged to VDD while enabled is now dumped
+  onto the gate when EN falls, which turns the pass device off within 5 ns.
+
+Divider tail after enable
+  The bottom driver's compensated dividers balance their capacitors against
+  the input pair's gate, which is MOS capacitance and moves with the corner,
+  so no single MIM value balanced every corner (about 1 mV of d per 0.1 pF).
+  With 136 kohm units the imbalance decayed over about 230 ns and wake missed
+  1 % at three corners (rails alone). Units of a quarter of the resistance
+  cut the tail to about 70 ns at the cost of 7 to 9 uA drawn from VMID.
+
+Rails-alone wake read in the wrong unit
+  rails_wake.sp first printed its error as a share of d, and -0.18 % of d read
+  as a pass while it is 1.3 to 1.5 % in frequency at ss_cold. It now prints
+  the error in frequency from the corner's slope of ln f against d.
