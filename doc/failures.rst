@@ -220,3 +220,16 @@ Rails-alone wake read in the wrong unit
   rails_wake.sp first printed its error as a share of d, and -0.18 % of d read
   as a pass while it is 1.3 to 1.5 % in frequency at ss_cold. It now prints
   the error in frequency from the corner's slope of ln f against d.
+
+Restorer duty off centre once drawn
+  The compact drawing left the restorer's latch nets near 3 fF, but the duty
+  fell to 45.5 % at ss_cold and rose to 54.6 % at ff_hot at d = 0.8 V
+  (core_ring bench, extracted). At ss_cold it drops about 4 points per fF on
+  outb, the side whose load is fed through the two half-width limiters. A
+  first compact drawing with 3.7 fF on outb gave 40.7 %. Widening the side B
+  limiters from 0.45u to 0.55u gives 50.0 % at d = 0.8 V and 48.8 % at
+  d = 0.66 V at ss_cold. The duty then rises with frequency at the other
+  corners (56.5 % at ss_hot and 57.6 % at ff_hot at d = 0.8 V, above the
+  span) while staying at 50.7 to 53.3 % at d = 0.66 V. A lower NAND threshold
+  (2.0u NMOS) lifted ss_cold further but took the ss_hot swing at
+  d = 0.8 V to 92 %, and was not kept.
