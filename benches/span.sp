@@ -27,6 +27,13 @@ while step < 11
   let dstep = dstep - 0.05
   let step = step + 1
 end
+
+* The top is read again once the rails have settled. The short runs read the clock
+* up to 9 % high at 40 ns, which only makes the bottom step look faster than it is.
+alterparam d = 0.8
+reset
+tran 20p 200n
+write span_top_settled.raw v(clk)
 rusage totcputime
 .endc
 .end

@@ -23,7 +23,7 @@ write wake_second.raw v(tout)
 * settled reference: EN high throughout
 alterparam toff = 2
 reset
-tran 20p 260n
+tran 20p 360n
 write wake_settled.raw v(tout)
 rusage totcputime
 .endc

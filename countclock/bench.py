@@ -14,13 +14,20 @@ from pathlib import Path
 import numpy as np
 
 from countclock.measure import MeasureError, crossings
-from countclock.post import WINDOW_START, PostError, full_swing
+from countclock.post import SETTLED_START, WINDOW_START, PostError, full_swing
 from countclock.rawfile import RawFileError, read_raw
 
 STOP = 60e-9
 SEARCH_STEPS = 8
 SEARCH_TOLERANCE = 0.002
 SUPPLIES = (1.08, 1.20, 1.32)
+
+# The rails take 100 to 150 ns to settle after an operating-point start, and the
+# clock reads up to 9 % high at 40 ns (wake bench's settled run, ss_cold). The
+# search runs short, and every figure comes from a settled run read from 160 ns.
+SETTLED_STOP = 200e-9
+SETTLED_STEPS = 3
+SETTLED_TOLERANCE = 0.005
 
 
 class Macro:
@@ -45,8 +52,8 @@ class Macro:
         lines.append(f"setcs sourcepath = ( $sourcepath '{self.root}' )")
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def run(self, d, vdd):
-        """Simulate STOP of the running macro and return its waves."""
+    def run(self, d, vdd, stop=STOP):
+        """Simulate the running macro up to stop and return its waves."""
         self.runs += 1
         name = f"run{self.runs}"
         deck = f"""* {name}: d = {d:.5f} V at {vdd} V
@@ -60,7 +67,7 @@ class Macro:
 .option method=trap reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-tran 20p {STOP * 1e9:g}n
+tran 20p {stop * 1e9:g}n
 write {name}.raw v(clk) i(vsupply)
 .endc
 .end
@@ -78,10 +85,12 @@ write {name}.raw v(clk) i(vsupply)
             raise PostError(f"ngspice failed in {name}, see {name}.log")
         return read_raw(self.folder / f"{name}.raw")
 
-    def frequency(self, d, vdd):
+    def frequency(self, d, vdd, settled=False):
         """Counter-clock frequency at d, 0 where it does not run full swing; keeps the waves and duty."""
-        self.last = self.run(d, vdd)
-        running = full_swing(self.last["time"], self.last["v(clk)"], vdd)
+        stop, start = (SETTLED_STOP, SETTLED_START) if settled else (STOP, WINDOW_START)
+        self.last = self.run(d, vdd, stop)
+        self.start = start
+        running = full_swing(self.last["time"], self.last["v(clk)"], vdd, start=start)
         self.duty = running[1] if running else None
         return running[0] if running else 0.0
 
@@ -94,7 +103,7 @@ def find_control(macro, target, vdd):
     for _ in range(SEARCH_STEPS):
         (d0, f0), (d1, f1) = points[-2], points[-1]
         if f1 > 0 and abs(f1 / target - 1) < SEARCH_TOLERANCE:
-            return d1, f1
+            return settle_control(macro, target, vdd, d1, _slope(points))
         if f0 <= 0 or f1 <= 0:
             # the clock stopped: step back up towards the last running point
             running = [point for point in points if point[1] > 0]
@@ -110,8 +119,29 @@ def find_control(macro, target, vdd):
         points.append((d_next, macro.frequency(d_next, vdd)))
     d1, f1 = points[-1]
     if f1 > 0 and abs(f1 / target - 1) < SEARCH_TOLERANCE:
-        return d1, f1
+        return settle_control(macro, target, vdd, d1, _slope(points))
     raise PostError(f"no d within {SEARCH_STEPS} steps gives {target / 1e9} GHz; last {points[-1]}")
+
+
+def _slope(points):
+    """d ln f / dd from the last two running points of the search."""
+    running = [point for point in points if point[1] > 0]
+    (d0, f0), (d1, f1) = running[-2], running[-1]
+    if d0 == d1 or f0 == f1:
+        raise PostError(f"no slope between the search points {running[-2]} and {running[-1]}")
+    return (math.log(f1) - math.log(f0)) / (d1 - d0)
+
+
+def settle_control(macro, target, vdd, d, slope):
+    """Correct d with settled runs until the settled frequency is within SETTLED_TOLERANCE."""
+    for _ in range(SETTLED_STEPS):
+        f = macro.frequency(d, vdd, settled=True)
+        if f <= 0:
+            raise PostError(f"the clock does not run settled at d = {d:.4f} V")
+        if abs(f / target - 1) < SETTLED_TOLERANCE:
+            return d, f
+        d = min(max(d + (math.log(target) - math.log(f)) / slope, 0.05), 0.8)
+    raise PostError(f"no settled run within {SETTLED_STEPS} steps gives {target / 1e9} GHz; last d = {d:.4f} V, {f / 1e9:.4f} GHz")
 
 
 def supply(macro):
@@ -120,7 +150,7 @@ def supply(macro):
     measured = []
     duties = []
     for vdd in SUPPLIES:
-        f = macro.frequency(d, vdd)
+        f = macro.frequency(d, vdd, settled=True)
         if f <= 0:
             raise PostError(f"the clock does not run at {vdd} V")
         tag = f"{vdd:.2f}".replace(".", "p")
@@ -130,17 +160,17 @@ def supply(macro):
         duties.append(macro.duty)
     figures["duty_min_pct"] = min(duties)
     figures["duty_max_pct"] = max(duties)
-    at_corner = macro.frequency(d, macro.vdd) if macro.vdd not in SUPPLIES else measured[SUPPLIES.index(macro.vdd)]
+    at_corner = macro.frequency(d, macro.vdd, settled=True) if macro.vdd not in SUPPLIES else measured[SUPPLIES.index(macro.vdd)]
     figures["shift_pct"] = 100 * (max(measured) - min(measured)) / at_corner
     return figures
 
 
 def power(macro):
-    # the search runs with the test output off, so its last run is the power run
+    # the search runs with the test output off, so its last settled run is the power run
     d, _ = find_control(macro, 1.0e9, macro.vdd)
     waves = macro.last
     time, clk, current = waves["time"], waves["v(clk)"], waves["i(vsupply)"]
-    rises, _ = crossings(time, clk, macro.vdd / 2, 0.4 * macro.vdd, WINDOW_START)
+    rises, _ = crossings(time, clk, macro.vdd / 2, 0.4 * macro.vdd, macro.start)
     if len(rises) < 5:
         raise PostError("the clock does not run in the power run")
     keep = (time >= rises[0]) & (time <= rises[-1])

@@ -28,9 +28,10 @@ WAKE_SETTLED = 1e-3
 
 # A clock runs when it crosses 10 % and 90 % of VDD this often in the window.
 # Runs that start from an operating point are measured from 40 ns on, once the
-# rails have taken up the ring's current.
+# rails have taken up the ring's current, and settled runs from 160 ns on.
 MIN_CYCLES = 4
 WINDOW_START = 40e-9
+SETTLED_START = 160e-9
 
 
 class PostError(RuntimeError):
@@ -67,7 +68,8 @@ def full_swing(time, value, vdd, start=WINDOW_START, stop=None):
 
 
 def span(folder, vdd):
-    files = sorted(Path(folder).glob("span_*.raw"), key=lambda path: int(path.stem.split("_")[1]))
+    steps = [path for path in Path(folder).glob("span_*.raw") if path.stem.split("_")[1].isdigit()]
+    files = sorted(steps, key=lambda path: int(path.stem.split("_")[1]))
     if not files:
         raise PostError(f"no span_*.raw in {folder}")
     figures = {}
@@ -79,39 +81,44 @@ def span(folder, vdd):
         running = full_swing(time, clk, vdd)
         tag = f"d{d:.2f}".replace(".", "p")
         figures[f"f_{tag}_ghz"] = running[0] / 1e9 if running else 0.0
-        if step == 0:
-            if running is None:
-                raise PostError("the counter clock does not run full swing at the top of the control range")
-            figures["f_top_ghz"] = running[0] / 1e9
         if running is None:
             break
         bottom = running[0] / 1e9
+    time, clk = _wave(folder, "span_top_settled.raw", "v(clk)")
+    settled = full_swing(time, clk, vdd, start=SETTLED_START)
+    if settled is None:
+        raise PostError("the counter clock does not run full swing at the top of the control range")
+    figures["f_top_ghz"] = settled[0] / 1e9
+    if bottom is None:
+        raise PostError("no step of the descent runs full swing")
     figures["f_bottom_ghz"] = bottom
     return figures
 
 
 def duty(folder, vdd):
+    # the start run's last 40 ns are also the top of the control range
     time, clk = _wave(folder, "duty_start.raw", "v(clk)")
-    started = full_swing(time, clk, vdd, start=time[-1] - 40e-9)
-    figures = {"started": 1 if started else 0}
-
-    time, clk = _wave(folder, "duty_top.raw", "v(clk)")
-    top = full_swing(time, clk, vdd)
+    top = full_swing(time, clk, vdd, start=time[-1] - 40e-9)
+    figures = {"started": 1 if top else 0}
     if top is None:
         _print(figures)
         raise PostError("the counter clock does not run full swing at the top of the control range")
     figures["f_top_ghz"] = top[0] / 1e9
     figures["duty_top_pct"] = top[1]
 
-    time, clk = _wave(folder, "duty_low.raw", "v(clk)")
-    low = full_swing(time, clk, vdd)
-    if low is None:
-        _print(figures)
-        raise PostError("the counter clock does not run full swing at the low setting")
-    figures["f_bottom_ghz"] = low[0] / 1e9
-    figures["duty_low_pct"] = low[1]
-    figures["duty_min_pct"] = min(top[1], low[1])
-    figures["duty_max_pct"] = max(top[1], low[1])
+    # duty is held over the span, at its top and bottom
+    settings = {}
+    for setting in ("span", "low"):
+        time, clk = _wave(folder, f"duty_{setting}.raw", "v(clk)")
+        settings[setting] = full_swing(time, clk, vdd)
+        if settings[setting] is None:
+            _print(figures)
+            raise PostError(f"the counter clock does not run full swing in duty_{setting}.raw")
+        figures[f"f_{setting}_ghz"] = settings[setting][0] / 1e9
+        figures[f"duty_{setting}_pct"] = settings[setting][1]
+    figures["f_bottom_ghz"] = figures.pop("f_low_ghz")
+    figures["duty_min_pct"] = min(running[1] for running in settings.values())
+    figures["duty_max_pct"] = max(running[1] for running in settings.values())
     return figures
 
 

@@ -38,7 +38,7 @@ def _divided_clock(path, stop, enable, tail, tau):
 def _write_runs(folder, tail, tau, settled_tail=0.0):
     _divided_clock(folder / "wake_first.raw", 370e-9, 1.03e-9, tail, tau)
     _divided_clock(folder / "wake_second.raw", 480e-9, 110.03e-9, tail, tau)
-    _divided_clock(folder / "wake_settled.raw", 260e-9, 0.0, settled_tail, tau)
+    _divided_clock(folder / "wake_settled.raw", 360e-9, 0.0, settled_tail, tau)
 
 
 def test_settled_clock_has_no_error(tmp_path):
