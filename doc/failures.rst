@@ -233,3 +233,38 @@ Restorer duty off centre once drawn
   span) while staying at 50.7 to 53.3 % at d = 0.66 V. A lower NAND threshold
   (2.0u NMOS) lifted ss_cold further but took the ss_hot swing at
   d = 0.8 V to 92 %, and was not kept.
+
+Slow settling of the loops under the ring's load (wake, three attempts)
+  With the ring running, its low resistance between the rails (about
+  0.75 kohm above d = 0.5 V) and the other loop leave each pass stage with a
+  gain near one, so a slow mode near 40 ns appears that neither loop-break
+  shows (both cross cleanly at 7 to 9 MHz at ss_cold). After a 10 % step of
+  the ring's current, d takes 84 ns at ss_cold to come within 0.1 % (rails
+  alone, schematic). Separately, the bottom tail's turn-on kicks REF by about
+  31 mV, which decays with the divider's 72 ns. Three attempts at the wake
+  row are recorded:
+
+  1. Pre-biased top pass gate, delayed bleeders and rppd dividers: the rails
+     no longer invert, but the 230 ns divider tail left 1.27 % (ss_cold),
+     2.7 % (tt) and 3.6 % (ff_hot) in frequency 300 ns after enable (rails
+     alone, schematic, second review).
+  2. Dump capacitor on the top gate and quarter-resistance dividers: whole
+     macro with the drawn core extracted, ss_cold, 0.71 % from power-up and
+     1.42 % after a 100 ns disable (wake bench); tt 0.97 and 0.45 %
+     (schematic core).
+  3. Faster loops (top pair 20u/5u with 1.27 pF and 5 kohm, 450u pass device,
+     bottom Miller 0.45 pF, bottom tail 60 uA, in three combinations): the
+     best gave 0.86 and 0.15 % at ss_cold but 52.5 degrees on the bottom loop
+     at ff_hot; the others missed tt (1.05 to 1.18 %), lost the ss_hot supply
+     shift (-8.7 mV) or left the settled run drifting. None was kept.
+
+  The wake row stays open with the second attempt's figures. A bottom tail
+  pre-biased near its running voltage and a top loop with more gain at the
+  same headroom are the next steps.
+
+sigma(d) over its budget
+  The drivers alone give sigma(d) of 2.92, 2.99 and 3.04 mV at d = 0.1, 0.4
+  and 0.8 V (rails_mismatch, 20 samples, ss_cold, schematic) against the 2 mV
+  budget of the plan. A MOS-only run gives the same, so the rppd dividers add
+  nothing, and a wider top pair alone brings it to 2.4 mV: the 48u/1u top
+  mirror, shrunk for the top loop's margin, is the largest term (open).
