@@ -16,9 +16,9 @@ write duty_start.raw v(clk)
 alterparam enstart = vdd
 
 * top of the span
-* The drawn ring gives about 1.0 GHz at d = 0.76 V at ss_cold. At d = 0.8 V it runs
+* The drawn ring gives about 1.0 GHz at d = 0.73 V at ss_cold. At d = 0.8 V it runs
 * near 1.5 GHz, above the span, where the restorer's duty spreads far wider.
-alterparam d = 0.76
+alterparam d = 0.73
 reset
 tran 20p 60n
 write duty_span.raw v(clk)

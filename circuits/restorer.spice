@@ -13,11 +13,12 @@ xmnb2 outb P2 VSS VSS sg13_lv_nmos w=0.58u l=0.13u ng=1 as=0.1972p ad=0.1972p ps
 * Each load is fed through a limiter gated by the input of its own side. The taps only reach
 * RTOP (about 0.87 V), so at VDD 1.32 V bare loads outdrive the inputs and the latch never flips.
 * With its tap high a limiter only gets VDD - RTOP of gate drive (0.45 to 0.55 V at VDD 1.32 V).
-* The side B limiter halves are 0.55u, a little over half width, because the earlier of P7 and P2
-* alone opens the path. At half width the extracted duty was 45.5 % at ss_cold, d = 0.8 V.
+* The side B limiter halves are half width because the earlier of P7 and P2 already opens the path.
+* At 0.55u they centre the drawn restorer's duty at ss_cold, but CLK no longer swings full rail at
+* ss_hot, d = 0.8 V, where the ring runs near 2 GHz.
 xlima lima P1 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xlimb7 limb P7 VDD VDD sg13_lv_pmos w=0.55u l=0.13u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u
-xlimb2 limb P2 VDD VDD sg13_lv_pmos w=0.55u l=0.13u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u
+xlimb7 limb P7 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xlimb2 limb P2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xmpa outa outb lima VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmpb outb outa limb VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -64,7 +64,7 @@ class Macro:
 .param vdd = {vdd}
 .param d = {d:.6f}
 .param testlevel = 0
-.option method=trap reltol=1e-4 rshunt=1e12
+.option method=trap reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1
 tran 20p {stop * 1e9:g}n
