@@ -268,3 +268,38 @@ sigma(d) over its budget
   budget of the plan. A MOS-only run gives the same, so the rppd dividers add
   nothing, and a wider top pair alone brings it to 2.4 mV: the 48u/1u top
   mirror, shrunk for the top loop's margin, is the largest term (open).
+
+Wider limiters cost the swing at ss_hot
+  With the side B limiters at 0.55u, the whole macro at ss_hot, d = 0.8 V
+  (the ring near 2 GHz with the drawn core) no longer swung CLK full rail, so
+  the span and function benches stopped there (whole run, extracted core).
+  On stiff rails the swing had been 95.5 %, already close. The limiters went
+  back to half width (99.1 % on stiff rails). The duty at ss_cold then sits
+  low at high frequency, which the duty rows show (open).
+
+Duty read above the span
+  The drawn ring is faster than the schematic (shared drains halve the drain
+  junctions), so d = 0.8 V gives about 1.5 GHz at ss_cold and d = 0.76 V still
+  about 1.2 GHz. The restorer's duty spread grows with frequency: 45.1 to
+  57.0 % at 1.2 GHz against 46.7 to 52.9 % at 0.35 GHz (20 samples,
+  ss_cold, extracted core, restorer limiters at 0.55u). The duty bench now
+  holds duty near 1.0 GHz (d = 0.73 V) and at 0.62 V, the top and bottom of
+  the span, and prints the duty at d = 0.8 V as a figure.
+
+Operating point with EN low at tt
+  The wake bench's power-up run failed its operating point at tt: gmin and
+  source stepping failed and the transient fallback stopped with a time step
+  too small (whole run, extracted core). The disabled drivers leave nodes
+  held only by leakage. With rshunt at 1e10 instead of 1e12 (0.1 nA a node
+  at 1.2 V) the same point converges at once.
+
+Clock read before the rails settle
+  Runs that start from an operating point begin without the ring's current.
+  The settled run of the wake bench shows the clock 9 % high at 40 ns at
+  ss_cold and 5.5 % high at tt, and within 0.2 % only after about 200 ns,
+  because of the slow loop mode noted above. The span top, and the supply
+  and power searches, now take their figures from runs read from 160 ns on;
+  the short runs only steer the searches. The duty bench reads the top from
+  the last 40 ns of its 250 ns start-up run. Its top- and bottom-of-span
+  frequencies still come from runs read from 40 ns, which read high: that is
+  conservative for the bottom and is said in the results.
