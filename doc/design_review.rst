@@ -8,6 +8,14 @@ that now covers it. Findings from the second review were read against the plan
 and the circuit. The self-test counter is not built yet, so its two findings
 stand as rules for it and as rows on the open list.
 
+The first whole circuit was then read at its landing, and the rail drivers
+were changed. The changed drivers were reviewed twice, once as a plan with
+prototype runs and once as built, each time by a reviewer who had no part in
+them. Those findings are in the later sections.
+
+Plan and second review
+----------------------
+
 .. list-table::
    :header-rows: 1
    :widths: 22 30 8 25 15
@@ -117,3 +125,215 @@ stand as rules for it and as rows on the open list.
        ignored while busy; DONE falls on that edge and stays high from
        completion until the next
      - not built yet: open row selftest_start_edge
+
+Review of the first whole circuit
+---------------------------------
+
+Each repair below came from reading the netlists, the benches and the
+outputs of one clean-clone CI run, and from two short runs. The figures in
+the last column name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - The supply shift is the drivers', not the ring's
+     - ss_hot, d = 0.7 V: d is 0.7087 V at 1.08 V and 0.6922 V at 1.32 V,
+       because the top pair's mirror-side device has 0.11 to 0.15 V across
+       it; the ring alone moves 0.68 %
+     - serious
+     - The top pair runs at W/L 1 (10u/10u) on a 48u/1u load, so FOLD sits
+       high enough for both pair devices at 1.08 V. The bottom driver keeps
+       the compensated (RTOP + RBOT)/4 against VMID/2 comparison, now on rppd
+       dividers with an 80u/3u pair, a 48u/8u load and a pass device twice as
+       wide. The DC loop gain at the 0.75 GHz control is 21 to 33 dB, short of
+       the 40 dB aimed at, because the ring's low resistance loads the pass
+       devices; the shift of d stays under the 2 mV aim except at ss_hot
+     - supply row (whole run, extracted core: 1.104 % at ss_hot, 0.284 to 0.599 % elsewhere); rails_dc deck, shift of d at the 0.75 GHz
+       control: +0.16 mV ss_cold, +0.30 tt, -2.30 ss_hot, +0.68 ff_hot
+       (rails alone, schematic)
+   * - The wake figure's reference was not settled
+     - ss_cold: the divided clock still rose by 0.24 MHz a cycle at the end of
+       the run, so the error read 7.4 % against about 9.4 %
+     - serious
+     - The reference is the last 60 ns window of a run with EN high from the
+       operating point, and the post refuses it unless the window before
+       agrees within 0.1 %. The two enables are separate runs, each as long
+       as its measurement.
+     - wake row; pytest cases with a slow tail (the old reference would read
+       0.75 % where the true error is above 1 %), an unsettled reference and
+       a clock that never starts
+   * - Wake was set by a late start and the slowest loop
+     - ss_cold: first whole divided-clock cycle 222 ns after enable, rails
+       inverted for about 100 ns, bottom loop at 3.1 MHz, REF recovering over
+       270 ns
+     - serious
+     - The top pass gate is pre-biased from a replica while disabled and the
+       bleeders start through an RC after the pass devices conduct, so the
+       rails start the right way. Divider units of a quarter of the
+       resistance cut the REF tail from 270 to about 70 ns. A slow loop mode
+       near 40 ns under the ring's load remains, and three attempts to remove
+       it are recorded in the design failure notes (still open)
+     - wake row (whole run, extracted core: 1.42 % ss_cold and 1.84 % ss_hot, open); rails_wake deck, ss_cold: 0.84 % in frequency
+       300 ns after enable, 2.07 % after a 20 ns EN pulse (rails alone,
+       schematic)
+   * - Duty spread in mismatch
+     - ss_cold, 1.08 V, d = 0.66 V: 43.3 and 55.04 % in 20 samples
+     - serious
+     - The split showed the ring's own mismatch as large as the restorer's
+       (47.64 to 51.61 % against 46.83 to 51.09 %), and the interpolator NMOS,
+       not the limiters, as the largest restorer term. Three interpolator
+       resizes broke corner tracking or power and were not kept. After the
+       core was drawn the side B limiters were widened to 0.55u to centre the
+       extracted duty at ss_cold. The duty bench now holds duty at the top
+       (d = 0.76 V, about 1.0 GHz) and bottom of the span; at d = 0.8 V the
+       ring runs near 1.5 GHz, above the span, and the duty there is printed
+       but not held
+     - duty rows, 20 samples (whole run, extracted core: 44.31 to 53.15 % in 19 samples, open); duty split deck (make duty-split,
+       schematic, ss_cold, d = 0.66 V)
+   * - The stability bench's sink did not draw the ring's current
+     - ss_hot: 186 uA at d = 0.7 V against about 144 uA for the ring, and a
+       square law that gives 408 uA at 0.8 V
+     - moderate
+     - At each d the bench runs the ring and its restorer for 12 ns at the d
+       that the loop copies settle to, and widens the diode sink until it
+       draws that average current. The bench prints both currents and the
+       worst error.
+     - stability rows; the bench's sink_error_pct (whole run: within 5.0 to 13.3 % of the ring where it runs in the bench)
+
+Review of the changed rail drivers, as a plan
+---------------------------------------------
+
+The changed plan kept both five-transistor OTAs and the compensated
+(RTOP + RBOT)/4 against VMID/2 comparison, with a low-W/L top pair and a wide
+top load, a doubled bottom tail and smaller Miller capacitors. It was backed by
+prototype runs of the rails alone (schematic). The reviewer ran the
+prototypes at the worst corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - The top loop was below 55 degrees at light load at every corner
+     - ff_hot, d = 0: 39.7 degrees, from the mirror pole of two 96u/2u loads
+       and a top tail in triode
+     - serious
+     - top load 48u/1u, same W/L and a quarter of the area
+     - stability rows at every corner
+   * - Wake failed at ss_cold, with the rails inverted first
+     - EN up: d bottoms at -318 mV at 97 ns and is 1.86 mV off at 300 ns
+       (about 1.6 % in frequency)
+     - serious
+     - top pass gate pre-biased from a replica while disabled; bleeders
+       delayed by an RC so that they start after the pass devices
+     - rails_wake deck; wake row
+   * - sigma(d) over the 2 mV budget once the divider resistors are counted
+     - ss_cold, 40 samples: 3.55 to 3.75 mV, of which the rhigh units give
+       2.05 to 2.64 mV
+     - moderate
+     - rppd divider units and a larger bottom pair and load
+     - rails_mismatch deck (2.92 to 3.04 mV, still over the budget)
+   * - The rail short and VMID hold were too weak at ss_cold
+     - EN low: rails rest at 0.502 and 0.498 V instead of 0.54 V
+     - serious
+     - CMOS switches about ten times wider
+     - rails_wake deck (disabled rails 0.538 and 0.534 V)
+   * - A detector on the top gate would not have fixed wake
+     - its release came 97.7 ns after EN with d at -79 mV
+     - serious
+     - dropped
+     - rails_wake deck
+   * - The REF kick decays with the divider, not the loop
+     - REF rises by 42 mV and is still 19 mV up at 400 ns
+     - moderate
+     - divider units of a quarter of the resistance (about 70 ns); the kick
+       itself remains (open)
+     - rails_wake deck; wake row
+   * - The top pair leaves saturation at the top of the range at 1.08 V
+     - ss_hot, d = 0.8 V: -0.04 V of margin, shift -2.6 mV at d = 0.74 V
+     - moderate
+     - top pair at W/L 1 on a wide load; at ss_hot the shift is -2.30 mV at
+       the control, just over the 2 mV aim
+     - rails_dc deck; supply row
+   * - Little margin at the top of the range at ss_cold
+     - d = 0.788 V at a 0.8 V control, and 3 sigma of mismatch takes 11 mV
+       more
+     - moderate
+     - bottom mirror rebalanced (d = 0.794 V at 0.8 V)
+     - span and duty_top rows
+   * - The bottom pass device is in triode at ff_hot at high d
+     - ff_hot, d = 0.8 V: bottom loop gain 14.9 dB
+     - minor
+     - bottom pass twice as wide (22 dB)
+     - stability rows
+
+Review of the changed rail drivers, as built
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - The top pass device stayed on when EN fell
+     - ss_cold: 240 uA through the VMID hold into the VMID pin, which rose to
+       0.79 V and stayed above 0.55 V for 335 ns
+     - serious
+     - a 3 pF capacitor charged to VDD while enabled is dumped onto the gate
+       when EN falls; the gate reaches 0.90 V within 5 ns
+     - rails_wake deck (EN falling case)
+   * - A 20 ns EN pulse broke wake
+     - ss_cold: 8.4 mV of d 300 ns after re-enable, about 7 % in frequency
+     - serious
+     - the top pass device now turns off at once, but the REF kick still
+       leaves 2.07 % in frequency 300 ns after the pulse (open)
+     - rails_wake deck (20 ns pulse case)
+   * - Wake missed 1 % from a long disable at three corners
+     - d error at 300 ns: 1.27 % ss_cold, 2.7 % tt, 3.6 % ff_hot in
+       frequency, from a 230 ns divider time constant
+     - serious
+     - divider units of a quarter of the resistance (70 ns)
+     - wake row
+   * - The bottom tail's trickle left TAIL far below its operating voltage
+     - REF kicked 34 to 82 mV at enable
+     - moderate
+     - two larger trickles and a FOLD clamp moved the error without shrinking
+       it and were not kept (open)
+     - rails_wake deck
+   * - The divider balance depends on the pair's MOS gate capacitance
+     - about 1 mV of d per 0.1 pF of imbalance
+     - moderate
+     - shorter divider time constant; MIM values kept
+     - wake row
+   * - Standby current and current pushed into VMID
+     - ff_hot, EN low: 9.5 uA from the supply, 2.4 uA into VMID
+     - minor
+     - the replica is fed at 0.2 uA; at ss_cold the macro draws 1.0 uA from
+       the supply and 13.6 uA from VMID while disabled, which the datasheet
+       states
+     - rails_wake deck; datasheet
+   * - rails_wake printed its error as a share of d
+     - -0.18 % of d is 1.3 to 1.5 % in frequency at ss_cold
+     - minor
+     - prints the error in frequency from the corner's slope
+     - rails_wake deck
+   * - sigma(d) still over 2 mV
+     - 2.13 to 2.19 mV
+     - minor
+     - not reached: 2.92 to 3.04 mV, set by the 48u/1u top mirror that the
+       top loop's margin needs (open)
+     - rails_mismatch deck

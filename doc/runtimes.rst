@@ -2,12 +2,11 @@ Run times
 =========
 
 These are the times of one whole ``signoff run signoff/islcountclock.toml``
-on the schematic, on a machine with 8 cores, with one ngspice thread a run
-and eight runs at a time. The whole run took 960 s (16 minutes) of wall time.
-The seconds are the wall time of each run from its deck to its last file,
-which with one thread a run and one run a core is close to its CPU time.
-The duty bench was changed after this run (80 ns runs at the low setting).
-A single run of the changed bench took 163 s of CPU at ss_cold.
+with the drawn core extracted, on a machine with 8 cores, one ngspice thread
+a run and eight runs at a time. The whole run took 18 minutes 19 seconds of
+wall time and 113 minutes of CPU (user time of the run). The seconds below
+are the wall time of each run from its deck to its last file, which with one
+thread a run is close to its CPU time. They add up to about 115 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -18,52 +17,55 @@ A single run of the changed bench took 163 s of CPU at ss_cold.
      - ss_hot
      - ff_hot
    * - span
-     - 177
-     - 70
-     - 113
-     - 287
+     - 290
+     - 181
+     - 179
+     - 461
    * - duty (20 samples, ss_cold only)
      -
-     - 181 at most, 3212 in all
+     - 136 at most, 2127 in all
      -
      -
    * - supply
-     - 204
-     - 149
-     - 163
-     - 274
+     - 422
+     - 300
+     - 310
+     - 593
    * - wake
-     - 267
-     - 188
-     - 227
-     - 393
+     - 344
+     - 237
+     - 250
+     - 572
    * - stability
-     - 9
-     - 9
-     - 7
-     - 7
+     - 36
+     - 31
+     - 31
+     - 52
    * - startup
      - 3
-     - 4
-     - 4
      - 3
+     - 3
+     - 2
    * - power (tt only)
-     - 113
+     - 239
      -
      -
      -
    * - function
-     - 85
-     - 48
-     - 56
-     - 99
+     - 64
+     - 42
+     - 36
+     - 89
 
-The planned limit of 3 minutes of one thread a run is missed by the wake
-bench at every corner (940 ns of the whole macro from EN low, with a 100 ns
-disable), by span at ff_hot (eight steps of 60 ns at up to 2.7 GHz) and by
-supply at tt and ff_hot (a secant search of four to six runs plus the three
-supplies). The planted fault reruns the stability bench at every corner and
-took 11 s.
+The planted Miller fault reruns the stability bench at every corner and took
+64 s. ``signoff run signoff/core.toml`` (DRC, LVS, extraction, the two core
+benches and the layout fault) takes about 40 s. The planned limit of 3
+minutes of one thread a run is missed by supply and wake at every corner and
+by span at tt and ff_hot: their figures now come from runs of 200 to 360 ns
+read after the loops settle, because the loops settle in 100 to 200 ns after
+an operating-point start (see the design failure notes). On a machine with two
+cores the two configurations should take about an hour.
 
-Outside CI, ``make ring-alone`` (ring and restorer on ideal rails, ss_cold,
-d = 0.8 V, schematic) took 28 s of CPU.
+Outside CI, ``make crossings`` took 3 minutes of wall time on two cores, the
+rails decks take 1 to 20 s each, and ``make duty-split`` about 30 minutes on
+one thread.
