@@ -254,16 +254,7 @@ def draw(name, devices, slots, tracks, rails, pitch=TRACK_PITCH):
         drawing.rect(METAL3, start, y - 0.1, stop, y + 0.1)
 
     # rails and taps
-    # The end taps sit 1 um in from the well edge, so that their buried layer lies inside the one
-    # generated under a wide well and leaves no notch beside it (NBL.a).
-    span = right - left - 3.0
-    count = max(2, int(span // TAP_PITCH) + 1)
-    for index in range(count):
-        x = round(left + 1.0 + index * span / (count - 1), 2)
-        drawing.place(pcell("ntap1", w="1u", l="1u"), x, ntap_bottom)
-        drawing.place(pcell("ptap1", w="1u", l="1u"), x, ptap_bottom)
-    drawing.rect(METAL1, left, ntap_bottom, right, ntap_bottom + 1.0)
-    drawing.rect(METAL1, left, ptap_bottom, right, ptap_bottom + 1.0)
+    taps(drawing, left, right, ptap_bottom, ntap_bottom)
     drawing.rect(METAL1, left, prail[0], right, prail[1])
     drawing.rect(METAL1, left, nrail[0], right, nrail[1])
     if nwell_net == pmos_rail:
