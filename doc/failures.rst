@@ -303,3 +303,28 @@ Clock read before the rails settle
   the last 40 ns of its 250 ns start-up run. Its top- and bottom-of-span
   frequencies still come from runs read from 40 ns, which read high: that is
   conservative for the bottom and is said in the results.
+
+Clock lost at the top of the control range at ss_hot (three attempts)
+  With the drawn core extracted, the whole macro at ss_hot, d = 0.8 V runs
+  the ring near 1.85 GHz: the drawn ring is faster than the schematic, and
+  the loops settle d about 15 mV high there (stability bench, 0.8147 V at a
+  0.8 V control), mostly from the 7 uA that the reference divider draws
+  through the bench's 1 kohm VMID source. The restorer on a slow, hot 1.08 V
+  supply follows about 1.8 GHz at most (core_ring, extracted: 1.70 GHz at
+  d = 0.8 V swings full rail, 2.1 GHz at d = 0.85 V swings 65 %), so CLK
+  skips cycles, and the span and function benches give no value at ss_hot.
+  Three attempts are recorded, none kept:
+
+  1. A stronger CLK pull-down (xdrvn 3.2u and 4.0u): full swing at 1.7 GHz
+     but no change to the 1.8 to 2.1 GHz limit, and the ss_cold duty at
+     d = 0.8 V fell to 43 and 41 % (core_ring, extracted).
+  2. VMID fed through 100 ohm instead of 1 kohm, as a test of the bench's
+     share: the span and function benches still stopped at ss_hot.
+  3. The reference divider back on 1u/520u rppd units, a quarter of the
+     VMID current: d settles at 0.8052 V at ss_hot, but span and function
+     still stopped there, and the wake error at ss_hot rose to 62 % (the
+     REF network no longer matched the sense divider).
+
+  The restorer needs more speed at 1.08 V, or the control range a lower top
+  at the hot corners. The same limit shows at the ff, 85 C, 1.08 V crossing
+  and in one duty sample at ss_cold.
