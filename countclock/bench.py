@@ -145,22 +145,27 @@ def settle_control(macro, target, vdd, d, slope):
 
 
 def supply(macro):
-    d, _ = find_control(macro, 0.75e9, macro.vdd)
+    # the search ends on a settled run at the corner's own supply, which is kept
+    d, at_corner = find_control(macro, 0.75e9, macro.vdd)
+    corner_duty = macro.duty
     figures = {"d_v": d}
     measured = []
     duties = []
     for vdd in SUPPLIES:
-        f = macro.frequency(d, vdd, settled=True)
+        if abs(vdd - macro.vdd) < 1e-9:
+            f, duty = at_corner, corner_duty
+        else:
+            f = macro.frequency(d, vdd, settled=True)
+            duty = macro.duty
         if f <= 0:
             raise PostError(f"the clock does not run at {vdd} V")
         tag = f"{vdd:.2f}".replace(".", "p")
         figures[f"f_{tag}_ghz"] = f / 1e9
-        figures[f"duty_{tag}_pct"] = macro.duty
+        figures[f"duty_{tag}_pct"] = duty
         measured.append(f)
-        duties.append(macro.duty)
+        duties.append(duty)
     figures["duty_min_pct"] = min(duties)
     figures["duty_max_pct"] = max(duties)
-    at_corner = macro.frequency(d, macro.vdd, settled=True) if macro.vdd not in SUPPLIES else measured[SUPPLIES.index(macro.vdd)]
     figures["shift_pct"] = 100 * (max(measured) - min(measured)) / at_corner
     return figures
 
