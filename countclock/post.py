@@ -26,6 +26,13 @@ WAKE_DELAY = 300e-9
 WAKE_WINDOW = 60e-9
 WAKE_SETTLED = 1e-3
 
+# selftest deck: REFCLK rises at 10 ns and every 20 ns after, and the window
+# is 50 of its cycles; COUNT is bridged out most significant bit first
+SELFTEST_REFCLK_FIRST = 10e-9
+SELFTEST_REFCLK = 20e-9
+SELFTEST_WINDOW = 50 * SELFTEST_REFCLK
+SELFTEST_COUNT = tuple(f"v(count{bit})" for bit in range(8, -1, -1))
+
 # A clock runs when it crosses 10 % and 90 % of VDD this often in the window.
 # Runs that start from an operating point are measured from 40 ns on, once the
 # rails have taken up the ring's current, and settled runs from 160 ns on.
@@ -202,7 +209,43 @@ def function(folder, vdd):
     return figures
 
 
-BENCHES = {"span": span, "duty": duty, "wake": wake, "function": function}
+def selftest(folder, vdd):
+    waves = read_raw(Path(folder) / "selftest.raw")
+    for signal in ("v(clk8)", "v(start)", "v(done)", "v(pass)", *SELFTEST_COUNT):
+        if signal not in waves:
+            raise PostError(f"selftest.raw has no {signal}")
+    time = waves["time"]
+
+    # the window opens on the first REFCLK edge after START rises
+    start_rises, _ = crossings(time, waves["v(start)"], vdd / 2, 0.4 * vdd)
+    if len(start_rises) != 1:
+        raise PostError(f"{len(start_rises)} START edges in the run, one expected")
+    opens = SELFTEST_REFCLK_FIRST + np.ceil((start_rises[0] - SELFTEST_REFCLK_FIRST) / SELFTEST_REFCLK) * SELFTEST_REFCLK
+    closes = opens + SELFTEST_WINDOW
+    rises, _ = crossings(time, waves["v(clk8)"], vdd / 2, 0.4 * vdd, opens, closes)
+    if len(rises) < 3:
+        raise PostError(f"{len(rises)} CLK/8 rising edges in the window")
+    divided = (len(rises) - 1) / (rises[-1] - rises[0])
+
+    # counter outputs at the end of the run, through 0 to 1 V bridges
+    final = {signal: waves[signal][-1] for signal in ("v(done)", "v(pass)", *SELFTEST_COUNT)}
+    unsettled = [signal for signal, level in final.items() if 0.1 < level < 0.9]
+    if unsettled:
+        raise PostError(f"counter outputs between levels at the end of the run: {', '.join(unsettled)}")
+    if final["v(done)"] < 0.5:
+        raise PostError("DONE is not high at the end of the run")
+    count = sum(1 << bit for bit, signal in enumerate(reversed(SELFTEST_COUNT)) if final[signal] > 0.5)
+    expected = divided * SELFTEST_WINDOW
+    return {
+        "f_clk8_mhz": divided / 1e6,
+        "expected_counts": expected,
+        "count": count,
+        "pass": 1 if final["v(pass)"] > 0.5 else 0,
+        "count_error": abs(count - expected),
+    }
+
+
+BENCHES = {"span": span, "duty": duty, "wake": wake, "function": function, "selftest": selftest}
 
 
 def _print(figures):
