@@ -137,6 +137,10 @@ while step < 9
   meas ac pm_bot find phbot at=$&fu_bot
   let dc_bot = magbot[0]
 
+  * loop gain and phase of both drivers, for the datasheet's curves
+  set index = "$&step"
+  write stability_{$index}.raw magtop phtop magbot phbot
+
   let fu_top_mhz = fu_top/1e6
   let fu_bot_mhz = fu_bot/1e6
   echo "top_pm_d0p$&step = $&pm_top"
