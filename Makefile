@@ -8,7 +8,7 @@ RUNS ?= build/runs
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup typical test pytest layout signoff lock plots ring-alone divider-alone duty-split nominal-copies rails-dc rails-wake rails-mismatch crossings
+.PHONY: cosim jitter setup typical test pytest layout signoff lock plots ring-alone divider-alone duty-split nominal-copies rails-dc rails-wake rails-mismatch crossings
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -27,13 +27,24 @@ pytest:
 layout:
 	$(PYTHON) layout/core.py
 
+# the self-test counter for the selftest deck's d_cosim
+COSIM := build/cosim/selftest_cosim.vvp
+cosim: $(COSIM)
+$(COSIM): rtl/selftest.sv benches/selftest_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
 # both configurations run whole, one after the other; the first failure is reported at the end
-signoff: layout
+signoff: layout cosim
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # block benches at the crossings of the ranges, outside CI; figures go to doc/crossings.rst
 crossings: layout
 	signoff sim benches/crossings.toml stability startup core_ring core_divider -j 4 --out build/crossings
+
+# period-jitter estimate from .noise at tt, printed for the datasheet
+jitter:
+	$(PYTHON) -m benches.jitter
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

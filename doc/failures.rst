@@ -304,7 +304,7 @@ Clock read before the rails settle
   frequencies still come from runs read from 40 ns, which read high: that is
   conservative for the bottom and is said in the results.
 
-Clock lost at the top of the control range at ss_hot (three attempts)
+Clock lost at the top of the control range at ss_hot (fixed at the fourth attempt)
   With the drawn core extracted, the whole macro at ss_hot, d = 0.8 V runs
   the ring near 1.85 GHz: the drawn ring is faster than the schematic, and
   the loops settle d about 15 mV high there (stability bench, 0.8147 V at a
@@ -325,6 +325,51 @@ Clock lost at the top of the control range at ss_hot (three attempts)
      still stopped there, and the wake error at ss_hot rose to 62 % (the
      REF network no longer matched the sense divider).
 
-  The restorer needs more speed at 1.08 V, or the control range a lower top
-  at the hot corners. The same limit shows at the ff, 85 C, 1.08 V crossing
-  and in one duty sample at ss_cold.
+  The fix came with a fourth change. Every restorer device ahead of the
+  clock drivers was made 1.5 times wider (drawn by the same script, DRC and
+  LVS clean, 229.9 um2). The latch and its followers then outrun their own
+  wiring, and the larger taps slow the ring a little. On stiff rails at
+  ss_hot (extracted ring and restorer) CLK swings 101.9 % at d = 0.815 V
+  (1.75 GHz) and 98.6 % at d = 0.84 V (1.95 GHz), and the duty at ss_cold
+  moved from 45.5 % to 48.4 % at d = 0.8 V. In the whole macro at ss_hot the
+  span bench gives 1.817 GHz at the top (settled) and 0.351 GHz at the
+  bottom, and the function bench a divide ratio of 8 with 100.4 % swing
+  (single-corner runs, extracted core). The ff, 85 C, 1.08 V crossing, where
+  the ring runs near 3.1 GHz, is still too fast for the restorer (80 % swing
+  on stiff rails).
+
+Asynchronous reset not seen in the reset test
+  The self-test counter's reset test held RST_N low from time zero, so the
+  CLK/8-domain flops never saw a falling edge, and with CLK/8 dead their
+  outputs read x. RST_N now falls from an unknown level at 5 ns, as at
+  power-up. A counter with no asynchronous reset in the CLK/8 domain also
+  passed at first, because ``if (ack)`` reads an unknown acknowledge as false;
+  the start flag is now assigned without the ``if``, so the reset test shows
+  such a counter as 44 unknown outputs (logic bench, RTL).
+
+Slow CLK/8 case missed its worst phase
+  The 10 MHz case of the logic testbench drifted with the DONE latency and
+  only met start acknowledges 180 to 200 ns after START, so a 12-cycle
+  acknowledge bound passed. The testbench clock is now anchored to a REFCLK
+  edge and swept over twenty phases 5 ns apart (160 to 260 ns), which fails
+  that bound. The counter allows 24 REFCLK cycles for each acknowledge.
+
+Routing tracks off the cell grid
+  The platform's tracks on ihp-sg13g2 miss the standard cells' grid, and pin
+  access alone took 88 s for 229 cells in each routing step. Tracks of
+  0.48 um by 0.42 um on Metal1 to Metal5 (flow/tracks.tcl) and a layer
+  adjustment of 0.3 bring the whole flow to about 2 minutes.
+
+Empty reports of a clean route
+  A clean route leaves 5_route_drc.rpt and the antenna log empty, so the
+  flow script reads the counts from the router's own log (DRT-0199,
+  ANT-0002) and requires the report's marker count to agree. OpenSTA 3.1
+  crashed on ``sta::max_fanout_violation_count`` (exit 139), so the script
+  uses ``report_check_types -violators``.
+
+Reset port caught by the crossing bound
+  A 2.5 ns bound between the two clocks also took the RST_N input path to
+  the CLK/8 reset pins, whose 4 ns input delay alone exceeds it (-1.83 ns
+  that repair could not mend). A port-specific bound of one REFCLK period
+  now covers the reset release; the release is safe because the window is
+  low then.
