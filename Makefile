@@ -51,6 +51,7 @@ lock:
 
 plots: layout
 	$(PYTHON) doc/plot_layout.py
+	$(PYTHON) doc/plot_results.py
 
 # block benches outside CI, each in its own run folder; the corner is set in the deck
 ring-alone: benches/ring_alone.sp

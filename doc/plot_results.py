@@ -55,7 +55,7 @@ def frequency_against_d(run):
         if points:
             d, f = zip(*points)
             axes.plot(d, f, "o-", color=COLOURS[corner], label=f"{corner} transistors")
-        model = figures(run / "spec/model" / corner / "run.log")
+        model = figures(run / "spec/model" / corner / "command.log")
         points = sorted((float(name[9:13].replace("p", ".")), value) for name, value in model.items() if re.fullmatch(r"f_model_d\dp\d\d_ghz", name))
         if points:
             d, f = zip(*points)

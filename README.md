@@ -67,11 +67,12 @@ Benches kept outside CI, each in its own run folder under build/runs:
 | Target | What it runs |
 |---|---|
 | `make layout` | the gdstk script that draws the ring, restorer and first divider stage into build/gds |
-| `make plots` | the picture of the drawn core, doc/core_layout.png |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.rst) |
 | `make rails-dc`, `make rails-wake`, `make rails-mismatch` | the rail drivers alone: d against VCTRL at three supplies, d after enable and after a 20 ns pulse, 20 mismatch samples |
 | `make duty-split` | duty spread from ring and restorer mismatch apart (about 30 minutes) |
 | `make ring-alone`, `make divider-alone` | the ring and restorer on stiff rails, the divider chain with the test gate |
+| `make jitter` | the period-jitter estimate from .noise at tt (doc/datasheet.rst) |
+| `make plots` | the datasheet's curves from the last whole sign-off run, and the picture of the drawn core |
 
 ## Layout of the repository
 
@@ -79,7 +80,10 @@ Benches kept outside CI, each in its own run folder under build/runs:
 |---|---|
 | circuits/ | one subcircuit a file, with the reason for each size beside the device |
 | benches/ | ngspice decks; `macro.spice` is the shared fixture of the whole macro; `crossings.toml` for the crossings |
-| countclock/ | Python measurement of frequency, duty, swing and edges from ngspice raw files, and the command benches that search the control |
+| countclock/ | Python measurement of frequency, duty, swing and edges from ngspice raw files, the command benches that search the control, the model bench and the logic bench |
+| model/ | the real-number SystemVerilog model of the macro |
+| rtl/, tb/ | the self-test counter and its Icarus testbenches |
+| flow/ | the counter through the kit's stock OpenROAD flow (`python3 flow/run.py`), with its constraints and timing script |
 | layout/ | the gdstk script of the drawn core and its PCell helper |
 | signoff/ | the two sign-off configurations, the copy of the locked limits, and the open list |
 | doc/ | datasheet, design review, design failures, crossings, run times and the picture of the core |
