@@ -53,6 +53,20 @@ def stage_devices():
     return "\n".join(re.sub(r"^(\S+) P1 P[57] ", r"\1 P1 G ", line) for line in lines)
 
 
+def tap_load():
+    # the restorer's input and limiter on tap P1, as gate load on the stage's node
+    text = (ROOT / "circuits/restorer.spice").read_text()
+    widths = {}
+    for name in ("xmna", "xlima"):
+        match = re.search(rf"^{name} .* w=([0-9.]+)u", text, re.M)
+        if not match:
+            raise RuntimeError(f"circuits/restorer.spice: {name} not found")
+        widths[name] = float(match.group(1))
+    n, p = widths["xmna"], widths["xlima"]
+    return (f"xtapn VSS P1 VSS VSS sg13_lv_nmos w={n}u l=0.13u ng=1 as={0.34 * n:.4g}p ad={0.34 * n:.4g}p ps={2 * (n + 0.34):.4g}u pd={2 * (n + 0.34):.4g}u\n"
+            f"xtapp VDD P1 VDD VDD sg13_lv_pmos w={p}u l=0.13u ng=1 as={0.34 * p:.4g}p ad={0.34 * p:.4g}p ps={2 * (p + 0.34):.4g}u pd={2 * (p + 0.34):.4g}u")
+
+
 def stage_noise(d):
     # The stage drives its own gates, which stand for the two stages it drives
     # in the ring; the restorer's tap load and a wire estimate are added.
@@ -63,13 +77,13 @@ vtop RTOP 0 {VMID + d / 2}
 vbot RBOT 0 {VMID - d / 2}
 vmid VMID 0 {VMID}
 vss VSS 0 0
+vdd VDD 0 {VDD}
 .subckt stage P1 G RTOP RBOT VMID VSS
 {stage_devices()}
 .ends stage
 xstage P1 G RTOP RBOT VMID VSS stage
 vloop P1 G dc 0 ac 1
-xtapn VSS P1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xtapp RTOP P1 RTOP VMID sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+{tap_load()}
 cwire P1 0 {WIRE_LOAD}
 .control
 set num_threads=1
@@ -180,6 +194,8 @@ def main():
         frequency, density = rail_noise(d)
         window = (np.sin(math.pi * frequency * RAMP) / (math.pi * frequency)) ** 2
         sigma_rails = gain * math.sqrt(np.trapezoid(density**2 * window, frequency))
+        fast = frequency >= 1 / RAMP
+        sigma_fast = gain * math.sqrt(np.trapezoid((density**2 * window)[fast], frequency[fast]))
         sigma_d = math.sqrt(np.trapezoid(density**2, frequency))
         total = math.hypot(sigma_white, sigma_rails)
 
@@ -194,6 +210,7 @@ def main():
             "d_noise_uv": 1e6 * sigma_d,
             "dlnf_dd_per_v": gain,
             "ramp_jitter_rails_ps": 1e12 * sigma_rails,
+            "ramp_jitter_rails_above_1mhz_ps": 1e12 * sigma_fast,
             "ramp_jitter_ps": 1e12 * total,
             "ramp_jitter_counts": total / period,
         }

@@ -9,7 +9,8 @@ transistors with fast passives (res and cap bcs) at -20 C and 1.08 V, and ff
 transistors with slow passives (wcs) at 85 C and 1.32 V. ``make crossings``
 runs them from ``benches/crossings.toml``, with the bias and both drivers as
 schematics and the ring, restorer and first divider stage extracted from the
-drawn core. The figures below come from one such run.
+drawn core. The figures below come from one such run, made after the
+restorer was widened (ring and restorer extracted).
 
 .. list-table::
    :header-rows: 1
@@ -52,22 +53,22 @@ drawn core. The figures below come from one such run.
      - 125 ns
    * - core_ring, CLK at d = 0.8 V
      - at least 1.0 GHz
-     - 1.407 GHz
-     - 3.272 GHz
-     - 1.407 GHz
-     - 3.266 GHz
+     - 1.355 GHz
+     - 3.150 GHz
+     - 1.355 GHz
+     - 3.140 GHz
    * - core_ring, CLK swing at d = 0.8 V
      - at least 95 %
-     - 103.6 %
-     - 55.3 %
-     - 103.6 %
-     - 100.8 %
+     - 104.6 %
+     - 89.6 %
+     - 104.6 %
+     - 102.1 %
    * - core_ring, duty at d = 0.8 V
      - 45 to 55 %
-     - 45.5 %
-     - 85.1 %
-     - 45.5 %
-     - 54.6 %
+     - 48.4 %
+     - 61.2 %
+     - 48.4 %
+     - 55.0 %
    * - core_divider, ratio at a 3.2 GHz input
      - 2
      - not run
@@ -77,13 +78,13 @@ drawn core. The figures below come from one such run.
 
 Two cases miss:
 
-- At ff, 85 C and 1.08 V the drawn ring runs at 3.27 GHz at the top of the
+- At ff, 85 C and 1.08 V the drawn ring runs at 3.15 GHz at the top of the
   control range, while the restorer and its CLK driver, on the low supply,
-  cannot follow. CLK swings only 55 % of VDD with 85 % duty. The span there
-  ends far below this point (about 1.0 GHz near d = 0.5 V), so the clock is
-  usable inside the span, but the top of the control range is not. The case
-  is listed on the open list with its figures. The restorer needs more speed
-  at low supply, or the control range a lower top at fast corners.
+  cannot quite follow. CLK swings 89.6 % of VDD with 61.2 % duty (55 % and
+  85 % before the restorer was made 1.5 times wider). The span there ends far
+  below this point (about 1.0 GHz near d = 0.5 V), so the clock is usable
+  inside the span, but the top of the control range is not. The case is
+  listed on the open list with its figures.
 - With fast passives at ss_cold the stability bench's sink draws 24 % more
   than the ring at d = 0.6 V, where the ring has only just started within the
   bench's 12 ns transient. The margins there still hold (57.7 degrees at
