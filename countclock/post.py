@@ -26,6 +26,9 @@ WAKE_DELAY = 300e-9
 WAKE_WINDOW = 60e-9
 WAKE_SETTLED = 1e-3
 
+# function deck: its last run holds the low test setting at the top of the supply range
+FUNCTION_HIGH_SUPPLY = 1.32
+
 # selftest deck: REFCLK rises at 10 ns and every 20 ns after, and the window
 # is 50 of its cycles; COUNT is bridged out most significant bit first
 SELFTEST_REFCLK_FIRST = 10e-9
@@ -206,6 +209,16 @@ def function(folder, vdd):
 
     time, clk = _wave(folder, "function_hold.raw", "v(clk)")
     figures["clk_max_en_low_pct"] = 100 * swing(time, clk, start=2e-9)[1] / vdd
+
+    # low test setting at the top of the supply range
+    time, clk = _wave(folder, "function_high_supply.raw", "v(clk)")
+    running = full_swing(time, clk, FUNCTION_HIGH_SUPPLY)
+    if running is None:
+        _print(figures)
+        raise PostError("the counter clock does not run full swing at d = 0.62 V and 1.32 V")
+    low, high = swing(time, clk, start=WINDOW_START)
+    figures["f_high_supply_ghz"] = running[0] / 1e9
+    figures["clk_swing_high_supply_pct"] = 100 * (high - low) / FUNCTION_HIGH_SUPPLY
     return figures
 
 

@@ -4,8 +4,9 @@
 // The rail drivers turn the control into a rail difference d, and the ring runs
 // at f = I(d) / (2 N C d), with I(d) the EKV interpolation of a drain current
 // softened by mobility degradation. CLK, CLK/8 and TOUT are events; EN low holds
-// CLK low and TEST gates CLK/8 onto TOUT. The defaults are one corner's fit, and
-// the model bench passes each corner's own fit as parameters.
+// CLK low and TEST gates CLK/8 onto TOUT. The defaults are a first fit to the span
+// bench's typical-corner readings with the drivers taken as ideal, which the counter's
+// testbench uses; the model bench passes each corner's own fit as parameters.
 module countclock_model #(
     // rail drivers: d = DRIVER_GAIN * 2 (VCTRL - VMID) + DRIVER_OFFSET
     parameter real DRIVER_GAIN = 1.0,
