@@ -4,10 +4,12 @@
 
 * sense divider, DIV = (RTOP + RBOT)/4
 * Every resistor is the same 35 kohm rppd unit, so DIV to VSS is two series
-* pairs in parallel. The low value puts both divider time constants near
-* 70 ns, so the pair's enable kick is gone by the time the clock is used;
-* 140 kohm units left a 280 ns tail. rppd matches three times better than
-* rhigh per area, and the 2u/260u unit keeps the area of the old one.
+* pairs in parallel. The pair's enable kick on DIV and REF decays with the
+* divider time constant, 17.5 kohm times the node's whole capacitance, which
+* is now about 18 ns. With the 80u/3u pair and 2 pF of MIM it was 70 ns and
+* left the clock over 1 % at 300 ns; 140 kohm units left a 280 ns tail.
+* rppd matches three times better than rhigh per area, and the 2u/260u unit
+* keeps the area of the old one.
 xrt1 RTOP TOPMID VSS rppd w=2u l=260u b=0  $ sigma 0.07 %
 xrt2 TOPMID DIV VSS rppd w=2u l=260u b=0
 xrb1 RBOT BOTMID VSS rppd w=2u l=260u b=0
@@ -32,17 +34,25 @@ xrm8 REFMID4 VSS VSS rppd w=2u l=260u b=0
 
 * divider capacitors
 * The pair's gate completes the 2:1:1 ratio on DIV and on REF, so each gets
-* that much less MIM to VSS.
-xct RTOP DIV cap_cmim w=25.8u l=25.8u  $ 1 pF
-xcb RBOT DIV cap_cmim w=25.8u l=25.8u  $ 1 pF
-xcd DIV VSS cap_cmim w=31.3u l=31.3u  $ 2 pF less the pair gate
-xcm1 VMID REF cap_cmim w=25.8u l=25.8u
-xcm2 VMID REF cap_cmim w=25.8u l=25.8u
-xcr REF VSS cap_cmim w=31.3u l=31.3u
+* that much less MIM to VSS. The gate loads DIV with nearly its whole 0.4 pF,
+* not the half that a bootstrapped tail would suggest: with 0.1 pF here the
+* divider's AC ratio stays within 0.92 to 1.06 of its DC value up to 100 MHz
+* at every corner (closed loop), while 0.37 pF dipped to 0.74 at ff_hot and
+* took 4 degrees off the bottom loop.
+xct RTOP DIV cap_cmim w=12.9u l=12.9u  $ 0.25 pF
+xcb RBOT DIV cap_cmim w=12.9u l=12.9u  $ 0.25 pF
+xcd DIV VSS cap_cmim w=8u l=8u  $ 0.1 pF, 0.5 pF with the pair gate
+xcm1 VMID REF cap_cmim w=12.9u l=12.9u
+xcm2 VMID REF cap_cmim w=12.9u l=12.9u
+xcr REF VSS cap_cmim w=8u l=8u
 
 * input pair, wells tied to the tail
-xmin1 FOLD SNS TAIL TAIL sg13_lv_pmos w=80u l=3u ng=16 as=15.3p ad=13.6p ps=96.12u pd=85.44u  $ 240 um2, sigma(Vos) 0.2 mV
-xmin2 GATE REF TAIL TAIL sg13_lv_pmos w=80u l=3u ng=16 as=15.3p ad=13.6p ps=96.12u pd=85.44u
+* The 80u/3u pair's W/L at a quarter of its area, so gm and headroom stay and
+* the gate capacitance that sets the divider time constant falls fourfold.
+* The price is twice the pair offset, though sigma(d) only moves from 2.99 to
+* 3.05 mV at d = 0.4 V, because the top mirror dominates it.
+xmin1 FOLD SNS TAIL TAIL sg13_lv_pmos w=40u l=1.5u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u  $ 60 um2, sigma(Vos) 0.4 mV
+xmin2 GATE REF TAIL TAIL sg13_lv_pmos w=40u l=1.5u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u
 
 * mirror load
 xmld1 FOLD FOLD VSS VSS sg13_lv_nmos w=48u l=8u ng=8 as=10.2p ad=8.16p ps=63.4u pd=50.72u  $ W/L 6 for pair headroom, 384 um2 for matching

@@ -8,7 +8,15 @@ about the mid reference VMID. Their difference d = V(RTOP) - V(RBOT) sets the
 frequency, as the ROVDD and ROGND rails of the LABRADOR3 ripple oscillator do
 (The LABRADOR3 RF transient recorder with in-cell Wilkinson ADCs, section
 2.1). A cross-coupled restorer brings the ring to full rail as CLK, and a TSPC
-divide-by-eight feeds the test output.
+divide-by-eight feeds the test output and the self-test counter, which counts
+the divided clock over 1 us against limits set on pins, for production
+binning.
+
+Every figure below names its source: the transistors with the ring, restorer
+and first divider stage extracted from the drawn core (capacitance only) and
+the bias, drivers and test gate as schematics, the real-number model, or an
+estimate from .noise. Unless a line says otherwise, it comes from the whole
+sign-off run described under Results.
 
 Operation
 ---------
@@ -16,9 +24,10 @@ Operation
 The bench drives VMID at 0.54 V and VCTRL at VMID + d/2. The top driver holds
 RTOP at VCTRL, and the bottom driver holds (RTOP + RBOT)/2 at VMID, so the
 ring sees d across it. The frequency is steep in d, so the useful span of d is
-narrow and moves with the corner. With the drawn core, 0.5 to 1.0 GHz runs
-from about d = 0.65 to 0.73 V at ss_cold and 0.43 to 0.51 V at ff_hot (span
-bench, extracted core, readings at 40 ns that sit a few percent high).
+narrow and moves with the corner: 0.5 to 1.0 GHz runs from about d = 0.65 to
+0.73 V at ss_cold and from about 0.43 to 0.51 V at ff_hot. Above the span the
+clock keeps running up to d = 0.8 V, the top of the control range, at every
+corner.
 
 While EN is low the bias and both drivers are off, a CMOS switch shorts RTOP
 to RBOT so the ring stops at once, a second one holds the rails on VMID so
@@ -28,13 +37,16 @@ CLK is held low. When EN falls, a capacitor charged to VDD is dumped onto the
 top pass gate, which turns the pass device off within about 5 ns. TEST high
 routes CLK/8 to TOUT; TEST low holds TOUT low.
 
-Ports
------
+Pins
+----
+
+The macro's pins come first, then those of the self-test counter, which is a
+separate synthesised block fed by CLK8.
 
 .. list-table::
    :header-rows: 1
 
-   * - Port
+   * - Pin
      - Direction
      - Range
      - Function
@@ -70,6 +82,200 @@ Ports
      - output
      - full rail
      - CLK/8 to the self-test counter
+   * - REFCLK
+     - counter input
+     - CMOS, 50 MHz
+     - times the 1 us window
+   * - RST_N
+     - counter input
+     - CMOS
+     - reset, low active, synchronous to REFCLK
+   * - START
+     - counter input
+     - CMOS
+     - a rising edge starts one measurement
+   * - LIMIT_MIN[8:0], LIMIT_MAX[8:0]
+     - counter inputs
+     - CMOS
+     - count limits of the current measurement
+   * - COUNT[8:0]
+     - counter output
+     - CMOS
+     - last count, saturating at 511
+   * - DONE, PASS, PASS_ALL
+     - counter outputs
+     - CMOS
+     - measurement finished, its verdict, and the verdict of every
+       measurement since reset
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply VDD
+     - 1.08 to 1.32 V
+   * - temperature
+     - -20 to 85 C
+   * - VMID
+     - 0.54 V from a source of at most 1 kohm (see Supply and reference
+       currents)
+   * - control d = 2 (VCTRL - VMID)
+     - 0 to 0.8 V, VCTRL through at most 1 kohm
+   * - CLK load
+     - 50 fF
+   * - REFCLK
+     - 50 MHz
+
+Electrical characteristics
+--------------------------
+
+@@CI_TABLE@@
+
+Test mode and self-test
+-----------------------
+
+A production tester sets the control to two fixed settings, d = 0.62 V and
+d = 0.73 V (the bottom and the top of the span at ss_cold, the slowest
+corner), and runs one measurement at each. The counter counts CLK8 over a
+window of exactly 50 REFCLK cycles (1 us at 50 MHz), so COUNT is the clock
+frequency divided by 8 MHz, within one count. A sequence looks like this:
+
+1. Hold RST_N low for at least one REFCLK cycle, then release it. COUNT,
+   DONE, PASS and PASS_ALL are low.
+2. Set the control to the first setting and LIMIT_MIN and LIMIT_MAX to its
+   bin, wait for the clock to settle (300 ns after enable, see wake), and
+   raise START.
+3. DONE falls on the REFCLK edge that takes START and rises 53 REFCLK cycles
+   later at the test settings (50 of window, and the stop's way back from the
+   CLK8 domain), 77 at most. COUNT and PASS are then valid
+   and stay so until the next measurement. START may stay high past DONE;
+   only its next rising edge starts another measurement, and edges while a
+   measurement runs are ignored.
+4. Repeat at the second setting with its limits. PASS_ALL is high only if
+   both measurements passed.
+
+The counter guards against a dead clock. The window's start and stop must
+each come back from the CLK8 domain within 24 REFCLK cycles. If either does
+not, the measurement ends with COUNT = 0, PASS and PASS_ALL low and DONE
+high, so a clock that dies at the second setting fails rather than reporting
+an old count. A CLK8 of about 7 MHz or more is measured. The count saturates
+at 511 (a 4.09 GHz counter clock).
+
+The expected counts come from the whole macro at each corner (model bench,
+transistors), and the counter on the model gives the counts below:
+
+@@CI_COUNTS@@
+
+One whole-circuit run at tt with the counter in the loop (Icarus through
+ngspice's d_cosim, on the transistor CLK8, selftest bench) gave @@CI_SELFTEST@@.
+
+The counter is synthesised and routed by the kit's stock OpenROAD flow with
+CLK8 constrained at 2.5 ns and REFCLK at 20 ns. It routes with no violation
+and has @@CI_FLOW@@ of worst setup and hold slack at the slow and fast corners
+with a 5 % derate (flow bench).
+
+Model
+-----
+
+model/countclock_model.sv is a real-number SystemVerilog model for the
+sensor's digital simulation. Its drivers turn the control into a rail
+difference, d = DRIVER_GAIN 2 (VCTRL - VMID) + DRIVER_OFFSET, and its ring
+runs at f = I(d) / (2 N C d) with N = 7 stages, C = 5 fF and
+
+    I(d) = RING_ISPEC x^2 / (1 + RING_THETA x),
+    x = ln(1 + exp((d - RING_VT) / (2 RING_SLOPE kT/q))).
+
+Below D_STOP, the lowest d at which the ring and restorer swing full rail,
+the model's clock stops. EN low holds CLK low, and TEST gates CLK/8 onto TOUT.
+The model bench fits the parameters at each corner from block runs (the ring
+with its restorer on bench rails over d, the drivers' operating points with
+the ring's current drawn) and compares the model with the whole macro from
+the lowest full-swing step of the span to d = 0.8 V.
+
+@@CI_MODEL@@
+
+Period jitter
+-------------
+
+This is an estimate. ngspice has no periodic noise analysis and its devices
+are silent in transient, so `make jitter` takes the noise of one ring stage
+held at its switching point from .noise (input tied to output, the stage's
+own gates and the restorer's tap as load, 3 fF of wire), divides it by the
+node's slope at the crossing from a transient of the ring, and adds the 14
+edges of a period as independent. The rails' noise, from .noise of the
+drivers with the ring's current drawn, moves d, and the ramp integrates the
+resulting frequency error over 1 us. The kit's rppd resistors do make noise
+in .noise (a 35 kohm pair reads 16.7 uV over 1 kHz to 1 MHz, against 17.0 uV
+from 4kTR). Figures at tt, 1.2 V, schematic ring stage and drivers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - d = 0.62 V
+     - d = 0.73 V
+   * - ring on stiff rails
+     - 0.599 GHz
+     - 1.311 GHz
+   * - stage noise at the switching point
+     - 529 uV rms
+     - 543 uV rms
+   * - edge jitter
+     - 266 fs
+     - 110 fs
+   * - period jitter
+     - 0.99 ps
+     - 0.41 ps
+   * - over a 1 us ramp, from the ring's own noise
+     - 24 ps
+     - 15 ps
+   * - d noise, 1 kHz to 10 GHz
+     - 511 uV rms
+     - 513 uV rms
+   * - over a 1 us ramp, from the rails' noise
+     - 990 ps (227 ps above 1 MHz)
+     - 623 ps (142 ps above 1 MHz)
+   * - over a 1 us ramp, in counter-clock periods
+     - 0.59
+     - 0.82
+
+The rails set the accumulated jitter, mostly through their noise below 1 MHz,
+which stays nearly constant over one ramp and acts as a gain error of that
+ramp. The sense and reference dividers' thermal noise is its main source.
+
+Drawn core
+----------
+
+The ring, the level restorer and the first divider stage are drawn by
+layout/core.py with the kit's PCells and pass the kit's DRC deck and LVS
+against their schematics (signoff/core.toml). Their extracted netlists
+(capacitance only) replace the schematics in every bench of the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Drawing
+   * - ring
+     - 141.8 um2
+     - seven stages of two inverters sharing a drain; the seven node tracks
+       run over the devices in steps of two stages, with a VSS shield at each
+       end, so every node has the same wire length and neighbours at the same
+       pitch (5.2 to 5.4 fF a node)
+   * - restorer
+     - 229.9 um2
+     - the two sides mirrored about the middle of the row, tap dummies closing
+       the row ends
+   * - tspc_div2
+     - 148.8 um2
+     - one PMOS row over one NMOS row
+
+.. image:: core_layout.png
 
 Blocks
 ------
@@ -95,7 +301,7 @@ Blocks
    * - Bottom-rail driver
      - circuits/railbottom.spice
      - compensated rppd sense and reference dividers of equal impedance
-       (35 kohm units), PMOS-input five-transistor OTA (80u/3u pair, 48u/8u
+       (35 kohm units, 0.25 pF compensation), PMOS-input five-transistor OTA (40u/1.5u pair, 48u/8u
        load, 40 uA tail), 90 um NMOS pass device, 0.6 pF Miller MIM with an
        11 kohm nulling resistor
    * - Ring
@@ -104,8 +310,9 @@ Blocks
        nodes back, 1.75 um NMOS and 2.6 um PMOS per inverter
    * - Level restorer
      - circuits/restorer.spice
-     - tap P1 against taps P7 and P2, current-limited cross-coupled loads,
-       interpolating outputs, gated drivers to CLK and to the divider
+     - tap P1 against taps P7 and P2 (1.2 um input), current-limited
+       cross-coupled loads, interpolating outputs, gated drivers to CLK and to
+       the divider
    * - Divider
      - circuits/tspc_div2.spice
      - TSPC divide-by-two, three in series
@@ -116,36 +323,11 @@ Blocks
      - circuits/countclock.spice
      - wiring, 2 pF MIM from each rail to VSS, 0.5 pF across, CMOS rail
        short and VMID hold switches
-
-Drawn core
-----------
-
-The ring, the level restorer and the first divider stage are drawn by
-layout/core.py with the kit's PCells and pass the kit's DRC deck and LVS
-against their schematics. Their extracted netlists (capacitance only) replace
-the schematics in every bench of the macro.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Area
-     - Drawing
-   * - ring
-     - 141.8 um2
-     - seven stages of two inverters sharing a drain; the seven node tracks
-       run over the devices in steps of two stages, with a VSS shield at each
-       end, so every node has the same wire length and neighbours at the same
-       pitch (5.2 to 5.4 fF a node)
-   * - restorer
-     - 213.6 um2
-     - the two sides mirrored about the middle of the row, tap dummies closing
-       the row ends, latch nets near 3 fF
-   * - tspc_div2
-     - 148.8 um2
-     - one PMOS row over one NMOS row
-
-.. image:: core_layout.png
+   * - Self-test counter
+     - rtl/selftest.sv
+     - 38 flip-flops: window and acknowledge through two-flop synchronisers,
+       9-bit saturating count in the CLK8 domain, limits and verdicts in the
+       REFCLK domain
 
 Supply and reference currents
 -----------------------------
@@ -176,158 +358,26 @@ Mismatch
 --------
 
 The drivers' offsets reach d as d = 2(VCTRL - VMID) + 2 Vos,top - 4 Vos,bottom.
-The drivers alone give sigma(d) of 2.92, 2.99 and 3.04 mV at d = 0.1, 0.4 and
+The drivers alone give sigma(d) of 3.00, 3.05 and 3.07 mV at d = 0.1, 0.4 and
 0.8 V (rails_mismatch deck, 20 samples at ss_cold, MOS and resistor mismatch,
-schematic), over the plan's 2 mV budget. The top mirror dominates. The duty
-split (duty-split deck, schematic, ss_cold, d = 0.66 V, 20 samples) gives
-46.83 to 51.09 % with mismatch in the restorer alone, 47.64 to 51.61 % in the
-ring alone and 45.11 to 51.29 % in both.
+schematic), over the plan's 2 mV budget. The top mirror dominates.
+@@CI_DUTY@@
 
-Self-test counter
------------------
+Not yet met
+-----------
 
-The self-test counter is not built yet. It will be synthesisable
-SystemVerilog that counts CLK8 over a window of exactly 50 REFCLK cycles
-(1 us) into a 9-bit saturating count, and compares the count with
-LIMIT_MIN and LIMIT_MAX. The plan's review fixed these rules for it:
+@@CI_OPEN@@
 
-- One measurement starts on each rising edge of START and is ignored while a
-  measurement runs. DONE falls on that edge and stays high from the end of the
-  measurement until the next rising edge, so a tester may hold START high
-  until it sees DONE.
-- START clears DONE, PASS and COUNT in the REFCLK domain. If the window's
-  start and stop are not both acknowledged from the CLK8 domain within a fixed
-  number of REFCLK cycles, the measurement ends with COUNT = 0, PASS and
-  PASS_ALL low and DONE high. A clock that dies at the second test setting
-  then fails instead of reporting the first setting's count.
-- PASS_ALL stays high only while every measurement since reset passed.
+Curves
+------
 
-Results
--------
+Each picture is made by doc/plot_results.py from the whole sign-off run's
+folder and names its run at its foot.
 
-The figures come from one whole sign-off run at the four corners, tt (1.2 V,
-27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V,
-85 C), with the ring, restorer and first divider stage extracted from the
-drawn core and the bias, drivers and test gate as schematics. The duty rows
-come from 20 fixed-seed mismatch samples at ss_cold in the same run.
-Frequencies marked settled are read 160 ns or more after an operating-point
-start, and the others from 40 ns, where the clock still runs a few percent
-high.
+.. image:: frequency_against_d.png
 
-.. list-table::
-   :header-rows: 1
+.. image:: duty_samples.png
 
-   * - Row
-     - Limit
-     - Worst (corner)
-     - Other corners
-     - Status
-   * - span, top of the control range (settled)
-     - at least 1.0 GHz
-     - 1.481 GHz (ss_cold)
-     - 2.344 tt, 3.607 ff_hot; ss_hot no value
-     - open at ss_hot
-   * - span, lowest full-swing step
-     - at most 0.5 GHz
-     - 0.487 GHz (tt)
-     - 0.274 ss_cold, 0.372 ff_hot; ss_hot no value
-     - open at ss_hot
-   * - duty, clock starts after enable
-     - 1 in every sample
-     - 19 of 20
-     - sample 2 does not swing full rail at d = 0.8 V
-     - open
-   * - duty, top of the control range (end of the start-up run)
-     - at least 1.0 GHz
-     - 1.423 GHz
-     - 19 samples
-     - open (sample 2)
-   * - duty, low setting (d = 0.62 V)
-     - at most 0.5 GHz
-     - 0.373 GHz
-     - 19 samples
-     - open (sample 2)
-   * - duty, lowest (top and bottom of the span)
-     - at least 45 %
-     - 44.31 % (d = 0.73 V, about 1.0 GHz)
-     - low setting 46.41 % at worst
-     - open
-   * - duty, highest
-     - at most 55 %
-     - 53.15 %
-     - 19 samples
-     - open (sample 2)
-   * - supply shift at 0.75 GHz, 1.08 to 1.32 V (settled)
-     - at most 2 %
-     - 1.104 % (ss_hot)
-     - 0.284 tt, 0.571 ss_cold, 0.599 ff_hot
-     - met
-   * - wake, 300 ns after enable
-     - at most 1 %
-     - 1.844 % (ss_hot)
-     - 0.918 tt, 1.419 ss_cold, 0.742 ff_hot
-     - open
-   * - top-rail driver phase margin
-     - at least 55 deg
-     - 59.99 deg (ff_hot)
-     - 61.70 tt, 64.93 ss_cold, 64.67 ss_hot
-     - met
-   * - bottom-rail driver phase margin
-     - at least 55 deg
-     - 59.81 deg (ff_hot)
-     - 61.04 tt, 62.25 ss_cold, 63.17 ss_hot
-     - met
-   * - bias current after start-up
-     - at least 0.5 uA
-     - 6.08 uA (ss_cold)
-     - 11.16 tt, 11.00 ss_hot, 22.97 ff_hot
-     - met
-   * - power at 1.0 GHz, test output off (settled)
-     - at most 0.9 mW
-     - 0.656 mW (tt)
-     - tt only
-     - met
-   * - divide ratio CLK over TOUT
-     - 7.99 to 8.01
-     - 8 at tt, ss_cold, ff_hot
-     - ss_hot no value
-     - open at ss_hot
-   * - CLK swing at 50 fF
-     - at least 95 % of VDD
-     - 98.65 % (ff_hot)
-     - 101.8 tt, 101.6 ss_cold; ss_hot no value
-     - open at ss_hot
-   * - TOUT edges with TEST low
-     - 0
-     - 0 at tt, ss_cold, ff_hot
-     - ss_hot no value
-     - open at ss_hot
-   * - CLK level with EN low
-     - at most 10 % of VDD
-     - 0.0004 % (ff_hot)
-     - ss_hot no value
-     - open at ss_hot
-   * - stretch: 1.2 GHz at the slow corners (settled)
-     - at least 1.2 GHz
-     - 1.481 GHz (ss_cold)
-     - ss_hot no value
-     - printed only
-   * - stretch: supply shift
-     - at most 1 %
-     - 1.104 % (ss_hot)
-     - ..
-     - printed only
-   * - model, logic and flow rows
-     - ..
-     - not built yet
-     - ..
-     - open
+.. image:: wake.png
 
-At ss_hot the loops settle d about 15 mV above a 0.8 V control, mostly from
-the 7 uA that the reference divider draws through the bench's 1 kohm VMID
-source, and the drawn ring then runs near 1.85 GHz, past the restorer's speed
-at a slow, hot 1.08 V supply. CLK skips cycles there, so the span and
-function benches give no value at ss_hot. The span itself lies well below
-that point at every corner. The open rows stand in signoff/pending with their
-figures, and doc/failures.rst records the attempts. The crossings of the
-ranges are in doc/crossings.rst.
+.. image:: driver_loops.png

@@ -234,7 +234,7 @@ Restorer duty off centre once drawn
   (2.0u NMOS) lifted ss_cold further but took the ss_hot swing at
   d = 0.8 V to 92 %, and was not kept.
 
-Slow settling of the loops under the ring's load (wake, three attempts)
+Slow settling of the loops under the ring's load (wake, fixed at the fourth attempt)
   With the ring running, its low resistance between the rails (about
   0.75 kohm above d = 0.5 V) and the other loop leave each pass stage with a
   gain near one, so a slow mode near 40 ns appears that neither loop-break
@@ -258,9 +258,18 @@ Slow settling of the loops under the ring's load (wake, three attempts)
      at ff_hot; the others missed tt (1.05 to 1.18 %), lost the ss_hot supply
      shift (-8.7 mV) or left the settled run drifting. None was kept.
 
-  The wake row stays open with the second attempt's figures. A bottom tail
-  pre-biased near its running voltage and a top loop with more gain at the
-  same headroom are the next steps.
+  A fourth change fixed it. The tail kick on REF and DIV decays with the
+  dividers' time constant, 17.5 kohm times the node's whole capacitance, and
+  the 80u/3u bottom pair (about 2 pF of gate) with 2 pF of MIM made that
+  70 ns. A 40u/1.5u pair keeps the W/L, so gm and headroom stay, with a
+  quarter of the gate, and the divider capacitors shrink to 0.25 pF across
+  and 0.1 pF to VSS, so the time constant is about 18 ns. The wake error is
+  then 0.093 % at ss_cold, 0.091 % at ss_hot, 0.037 % at tt and 0.016 % at
+  ff_hot, the margins rise to 61.5 and 65.3 degrees at ff_hot and 66.6 and
+  71.4 degrees at ss_cold, and the supply shift at ss_hot is 1.25 % (single
+  runs of each bench, extracted core). The pair's own offset doubles, but sigma(d)
+  moves only from 2.92 to 3.04 mV to 3.00 to 3.07 mV (rails_mismatch deck,
+  20 samples, ss_cold, schematic), because the top mirror dominates it.
 
 sigma(d) over its budget
   The drivers alone give sigma(d) of 2.92, 2.99 and 3.04 mV at d = 0.1, 0.4

@@ -1,6 +1,6 @@
 # islcountclock
 
-islcountclock is a counter-clock macro for the column single-slope (Wilkinson) ADCs of an image sensor, on IHP SG13G2 with sg13_lv devices. A seven-stage multipath ring runs between two driven rails whose difference d sets the counter clock from 0.5 to 1.0 GHz. A cross-coupled level restorer brings the ring to full rail as CLK, and a TSPC divide-by-eight feeds a test output for production binning and the self-test counter. The supply is 1.08 to 1.32 V and the temperature -20 to 85 C.
+islcountclock is a counter-clock macro for the column single-slope (Wilkinson) ADCs of an image sensor, on IHP SG13G2 with sg13_lv devices. A seven-stage multipath ring runs between two driven rails whose difference d sets the counter clock from 0.5 to 1.0 GHz. A cross-coupled level restorer brings the ring to full rail as CLK, and a TSPC divide-by-eight feeds a test output for production binning and the self-test counter. The supply is 1.08 to 1.32 V and the temperature -20 to 85 C. The self-test counter (SystemVerilog, through the kit's stock OpenROAD flow) counts CLK/8 over a 1 us window against limits set on pins, and a real-number SystemVerilog model stands in for the macro in the sensor's digital simulation. doc/datasheet.rst is the macro's datasheet.
 
 ```
                  VCTRL = VMID + d/2          VMID
@@ -12,7 +12,7 @@ islcountclock is a counter-clock macro for the column single-slope (Wilkinson) A
                                                                                          v
                                         TEST --> test gate <-- CLK/8 <-- TSPC /2 /2 /2 <--+
                                                      |            |
-                                                   TOUT         CLK8 --> self-test counter (planned)
+                                                   TOUT         CLK8 --> self-test counter
 ```
 
 ## Results
