@@ -30,6 +30,15 @@ SETTLED_STEPS = 3
 SETTLED_TOLERANCE = 0.005
 
 
+def write_spiceinit(folder, root):
+    """ngspice start-up file for the kit's compiled models, one thread, decks found from root."""
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
 class Macro:
     """The whole macro in the shared fixture, at one corner."""
 
@@ -46,11 +55,7 @@ class Macro:
         self._write_init()
 
     def _write_init(self):
-        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        lines = ["set num_threads=1", "set ng_nomodcheck"]
-        lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
-        lines.append(f"setcs sourcepath = ( $sourcepath '{self.root}' )")
-        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+        write_spiceinit(self.folder, self.root)
 
     def run(self, d, vdd, stop=STOP):
         """Simulate the running macro up to stop and return its waves."""

@@ -11,6 +11,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import least_squares
 
+from countclock.bench import write_spiceinit
 from countclock.measure import MeasureError, crossings
 from countclock.post import SPAN_STEP, SPAN_TOP, PostError, full_swing
 from countclock.rawfile import RawFileError, read_raw
@@ -173,11 +174,7 @@ class Corner:
         self._write_init()
 
     def _write_init(self):
-        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        lines = ["set num_threads=1", "set ng_nomodcheck"]
-        lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
-        lines.append(f"setcs sourcepath = ( $sourcepath '{self.root}' )")
-        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+        write_spiceinit(self.folder, self.root)
 
     def simulate(self, name, deck):
         (self.folder / f"{name}.sp").write_text(deck)
@@ -355,9 +352,13 @@ def _table(points, attribute):
     keep = np.concatenate(([True], np.diff(d) > 1e-5))
     d, value = d[keep], value[keep]
     curve = PchipInterpolator(d, value, extrapolate=True)
-    grid = np.arange(d[0], d[-1] + 0.03, 0.0025)
+    grid = np.append(np.arange(d[0], d[-1] - 1e-6, 0.0025), d[-1])
     pairs = [(0.0, 0.0)] + [(x, float(max(curve(x), 0.0))) for x in grid]
-    slope = (pairs[-1][1] - pairs[-2][1]) / (pairs[-1][0] - pairs[-2][0])
+
+    # Beyond the runs the table rises along the last measured step and never falls.
+    # A cubic carried past the last run can turn down, and a load that falls with d
+    # gave the drivers a second operating point near d = 1 V at ss_cold.
+    slope = max((value[-1] - value[-2]) / (d[-1] - d[-2]), 0.0) if len(d) > 1 else 0.0
     pairs.append((2.0, pairs[-1][1] + slope * (2.0 - pairs[-1][0])))
     return curve, ", ".join(f"{x:.5f}, {y:.6e}" for x, y in pairs)
 

@@ -382,3 +382,20 @@ Reset port caught by the crossing bound
   that repair could not mend). A port-specific bound of one REFCLK period
   now covers the reset release; the release is safe because the window is
   low then.
+
+Divider capacitor balanced against the wrong gate load
+  Scaling the bottom divider's MIM by a quarter with the pair assumed that
+  the pair's gate loads DIV with about a third of its capacitance. It loads
+  it with nearly all of it, so the divider sagged to 0.74 of its ratio at
+  ff_hot and a closed-loop check put the bottom loop at 54.7 degrees. An AC
+  ratio check of DIV at every corner set the capacitor to VSS at 0.1 pF
+  (0.92 to 1.06 of the DC ratio up to 100 MHz, 58.9 degrees).
+
+Stability bench drops the pair's gate from DIV (open)
+  The stability bench breaks the bottom loop between DIV and the pair gate,
+  so in its AC run DIV loses the gate's load. With the smaller pair the gate
+  is most of that node's capacitance, and the bench reads the bottom margin
+  about 6 degrees high at ff_hot (65.3 degrees against 58.9 from a
+  closed-loop double-injection check, rails alone, schematic, d = 0). The row
+  holds on the lower figure too. The break needs a replica of the gate load
+  on DIV, or a double-injection measurement; it is on the open list.
