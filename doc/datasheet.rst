@@ -133,7 +133,168 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-@@CI_TABLE@@
+The figures come from one whole ``signoff run signoff/islcountclock.toml``
+on a clean clone, at tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot
+(1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The duty rows come from 20
+fixed-seed mismatch samples at ss_cold in the same run. Frequencies marked
+settled are read 160 ns or more after an operating-point start, and the span
+steps from 40 ns, where the clock still runs a few percent high. The source
+is the transistors with the drawn core extracted unless the row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Limit
+     - Typical (tt)
+     - Worst
+     - Other corners
+     - Source
+   * - counter clock at d = 0.8 V, settled
+     - at least 1.0 GHz
+     - 2.248 GHz
+     - 1.417 GHz (ss_cold)
+     - 1.809 ss_hot, 3.469 ff_hot
+     - span bench
+   * - lowest full-swing span step
+     - at most 0.5 GHz
+     - 0.465 GHz
+     - 0.484 GHz (ss_cold)
+     - 0.348 ss_hot, 0.359 ff_hot
+     - span bench
+   * - clock starts after enable, 20 samples
+     - every sample
+     - ..
+     - 20 of 20 (ss_cold)
+     - ..
+     - duty bench
+   * - clock at d = 0.8 V, 20 samples
+     - at least 1.0 GHz
+     - ..
+     - 1.330 GHz (ss_cold)
+     - up to 1.440
+     - duty bench
+   * - clock at d = 0.62 V, 20 samples
+     - at most 0.5 GHz
+     - ..
+     - 0.358 GHz (ss_cold)
+     - down to 0.308
+     - duty bench
+   * - duty cycle at about 1.0 GHz and at d = 0.62 V, 20 samples
+     - 45 to 55 %
+     - ..
+     - 45.80 and 53.96 % (ss_cold)
+     - ..
+     - duty bench
+   * - frequency shift at 0.75 GHz over 1.08 to 1.32 V, settled
+     - at most 2 %
+     - 0.361 %
+     - 1.247 % (ss_hot)
+     - 0.803 ss_cold, 0.514 ff_hot
+     - supply bench
+   * - divided clock error 300 ns after enable
+     - at most 1 %
+     - 0.037 %
+     - 0.093 % (ss_cold)
+     - 0.091 ss_hot, 0.016 ff_hot
+     - wake bench
+   * - top-rail driver phase margin, d = 0 to 0.8 V
+     - at least 55 deg
+     - 63.3 deg
+     - 61.5 deg (ff_hot)
+     - 66.6 ss_cold, 66.2 ss_hot
+     - stability bench
+   * - bottom-rail driver phase margin, d = 0 to 0.8 V
+     - at least 55 deg
+     - 69.6 deg
+     - 65.3 deg (ff_hot)
+     - 71.4 ss_cold, 71.9 ss_hot; 58.9 at ff_hot from a closed-loop check (see Not yet met)
+     - stability bench
+   * - reference current after start-up
+     - at least 0.5 uA
+     - 11.16 uA
+     - 6.08 uA (ss_cold)
+     - 11.00 ss_hot, 22.97 ff_hot
+     - startup bench (bias, schematic)
+   * - supply power at 1.0 GHz, test output off, settled
+     - at most 0.9 mW
+     - 0.700 mW
+     - tt only
+     - ..
+     - power bench
+   * - CLK over TOUT at d = 0.8 V
+     - 7.99 to 8.01
+     - 8
+     - 8 at every corner
+     - ..
+     - function bench
+   * - CLK swing at 50 fF
+     - at least 95 % of VDD
+     - 102.8 %
+     - 100.7 % (ss_hot)
+     - 104.1 ss_cold, 100.9 ff_hot
+     - function bench
+   * - CLK swing at d = 0.62 V and VDD = 1.32 V
+     - at least 95 %
+     - 102.6 %
+     - 102.2 % (ff_hot)
+     - 103.1 ss_cold, 102.7 ss_hot
+     - function bench
+   * - TOUT edges with TEST low
+     - 0
+     - 0
+     - 0 at every corner
+     - ..
+     - function bench
+   * - CLK level with EN low
+     - at most 10 % of VDD
+     - 0.00001 %
+     - 0.0004 % (ff_hot)
+     - ..
+     - function bench
+   * - model against transistors, lowest span step to d = 0.8 V
+     - at most 3 %
+     - 0.073 %
+     - 1.80 % (ff_hot)
+     - 0.53 ss_cold, 1.16 ss_hot
+     - model bench (model against extracted core)
+   * - self-test counts on the model against the transistor CLK/8
+     - at most 1 count
+     - 0.04
+     - 0.57 (ss_cold)
+     - 0.47 ss_hot, 0.31 ff_hot
+     - model bench
+   * - COUNT against the transistor CLK/8 times 1 us
+     - at most 1 count
+     - 0.005 (101 counts)
+     - tt only
+     - ..
+     - selftest bench (counter in Icarus on the transistors)
+   * - self-test counter testbench failures, unknown outputs after reset
+     - 0
+     - 0 and 0
+     - RTL
+     - ..
+     - logic bench
+   * - routing violations, worst setup and hold slack with a 5 % derate
+     - 0, at least 0 ns
+     - 0, 0.393 ns, 0.111 ns
+     - slow and fast corners
+     - ..
+     - flow bench (routed counter)
+   * - stretch: counter clock at d = 0.8 V at the slow corners
+     - at least 1.2 GHz
+     - ..
+     - 1.417 GHz (ss_cold)
+     - 1.809 ss_hot
+     - span bench, met
+   * - stretch: frequency shift over supply
+     - at most 1 %
+     - 0.361 %
+     - 1.247 % (ss_hot)
+     - 0.803 ss_cold, 0.514 ff_hot
+     - supply bench, missed at ss_hot
 
 Test mode and self-test
 -----------------------
@@ -168,14 +329,46 @@ at 511 (a 4.09 GHz counter clock).
 The expected counts come from the whole macro at each corner (model bench,
 transistors), and the counter on the model gives the counts below:
 
-@@CI_COUNTS@@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistor CLK/8 times 1 us at d = 0.62 V
+     - at d = 0.73 V
+     - COUNT on the model
+     - Largest difference
+   * - tt
+     - 100.96
+     - 204.03
+     - 101, 204
+     - 0.04
+   * - ss_cold
+     - 37.28
+     - 111.57
+     - 37, 111
+     - 0.57
+   * - ss_hot
+     - 76.16
+     - 160.47
+     - 76, 160
+     - 0.47
+   * - ff_hot
+     - 220.77
+     - 348.69
+     - 221, 349
+     - 0.31
+
+Limits for binning should leave at least one count each side of these, plus
+the spread of the part's own frequency in mismatch (a sigma of 2.6 % at
+d = 0.73 V and 4.6 % at d = 0.62 V over the 20 samples at ss_cold, duty
+bench).
 
 One whole-circuit run at tt with the counter in the loop (Icarus through
-ngspice's d_cosim, on the transistor CLK8, selftest bench) gave @@CI_SELFTEST@@.
+ngspice's d_cosim, on the transistor CLK8, selftest bench) gave COUNT = 101 against 101.005 from the transistor CLK8 frequency over the same window (d = 0.62 V, 101.0 MHz).
 
 The counter is synthesised and routed by the kit's stock OpenROAD flow with
 CLK8 constrained at 2.5 ns and REFCLK at 20 ns. It routes with no violation
-and has @@CI_FLOW@@ of worst setup and hold slack at the slow and fast corners
+and has 0.393 ns and 0.111 ns of worst setup and hold slack at the slow and fast corners
 with a 5 % derate (flow bench).
 
 Model
@@ -196,7 +389,63 @@ with its restorer on bench rails over d, the drivers' operating points with
 the ring's current drawn) and compares the model with the whole macro from
 the lowest full-swing step of the span to d = 0.8 V.
 
-@@CI_MODEL@@
+The fitted parameters per corner (model bench, fitted to the drawn core
+extracted and compared with the whole macro on transistors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - DRIVER_GAIN
+     - 0.9396
+     - 0.9498
+     - 0.9591
+     - 0.9222
+   * - DRIVER_OFFSET (mV)
+     - 56.2
+     - 42.8
+     - 47.5
+     - 83.1
+   * - RING_ISPEC (uA)
+     - 4.665
+     - 3.212
+     - 3.704
+     - 5.684
+   * - RING_VT (V)
+     - 0.4553
+     - 0.5266
+     - 0.4669
+     - 0.3707
+   * - RING_SLOPE
+     - 1.305
+     - 1.277
+     - 1.070
+     - 1.227
+   * - RING_THETA
+     - 0
+     - 0
+     - 0.0007
+     - 0
+   * - D_STOP (V)
+     - 0.500
+     - 0.600
+     - 0.550
+     - 0.400
+   * - worst error against the whole macro
+     - 0.073 %
+     - 0.53 %
+     - 1.16 %
+     - 1.80 %
+
+The drivers hold d 40 to 80 mV above the control, mostly from the VMID current
+through the bench's 1 kohm and the bottom divider's offset, which the fit
+carries in DRIVER_OFFSET. The largest errors sit at the ends of the span,
+where the EKV law with one slope meets the ring's start; at the test settings
+the model is within 0.16 % of the transistors at every corner.
 
 Period jitter
 -------------
@@ -361,12 +610,30 @@ The drivers' offsets reach d as d = 2(VCTRL - VMID) + 2 Vos,top - 4 Vos,bottom.
 The drivers alone give sigma(d) of 3.00, 3.05 and 3.07 mV at d = 0.1, 0.4 and
 0.8 V (rails_mismatch deck, 20 samples at ss_cold, MOS and resistor mismatch,
 schematic), over the plan's 2 mV budget. The top mirror dominates.
-@@CI_DUTY@@
+The duty bench's 20 samples at ss_cold (whole run, extracted core, drivers
+and bias with mismatch) give duty cycles of 45.80 to 52.21 % near 1.0 GHz
+(d = 0.73 V) and 47.32 to 53.96 % at d = 0.62 V, and frequencies of 1.330 to
+1.440 GHz at d = 0.8 V and 0.308 to 0.358 GHz at d = 0.62 V.
 
 Not yet met
 -----------
 
-@@CI_OPEN@@
+Every binding row is met in the run above. These stay open:
+
+- The stretch supply shift of 1 % is missed at ss_hot (1.247 %). It is
+  printed and gates nothing.
+- At ff, 85 C and 1.08 V, a crossing of the ranges outside the locked
+  corners, the drawn ring reaches 3.15 GHz at d = 0.8 V and CLK swings only
+  89.6 % of VDD with 61.2 % duty (core_ring bench, extracted). The span there
+  ends near d = 0.5 V, so the clock is usable inside it, but not at the top
+  of the control range (doc/crossings.rst).
+- The stability bench breaks the bottom loop between DIV and the pair's gate,
+  so DIV loses the gate's load, and since the pair was made smaller the
+  bottom margin reads about 6 degrees high at ff_hot. A closed-loop check
+  (rails alone, schematic, d = 0) gives 58.9 degrees, still above 55.
+- sigma(d) is about 3.1 mV against the plan's 2 mV, and the drivers' DC loop
+  gain at the 0.75 GHz control is 21 to 33 dB against the 40 dB aimed at.
+  These are budgets of the plan, not rows.
 
 Curves
 ------

@@ -154,7 +154,7 @@ the last column name their run.
        wide. The DC loop gain at the 0.75 GHz control is 21 to 33 dB, short of
        the 40 dB aimed at, because the ring's low resistance loads the pass
        devices; the shift of d stays under the 2 mV aim except at ss_hot
-     - supply row (whole run, extracted core: 1.104 % at ss_hot, 0.284 to 0.599 % elsewhere); rails_dc deck, shift of d at the 0.75 GHz
+     - supply row (whole run, extracted core: 1.247 % at ss_hot, 0.361 to 0.803 % elsewhere); rails_dc deck, shift of d at the 0.75 GHz
        control: +0.16 mV ss_cold, +0.30 tt, -2.30 ss_hot, +0.68 ff_hot
        (rails alone, schematic)
    * - The wake figure's reference was not settled
@@ -178,10 +178,12 @@ the last column name their run.
        rails start the right way. Divider units of a quarter of the
        resistance cut the REF tail from 270 to about 70 ns. A slow loop mode
        near 40 ns under the ring's load remains, and three attempts to remove
-       it are recorded in the design failure notes (still open)
-     - wake row (whole run, extracted core: 1.42 % ss_cold and 1.84 % ss_hot, open); rails_wake deck, ss_cold: 0.84 % in frequency
-       300 ns after enable, 2.07 % after a 20 ns EN pulse (rails alone,
-       schematic)
+       it are recorded in the design failure notes. A fourth change fixed
+       it: the bottom pair at a quarter of its area and the divider
+       capacitors to match bring the dividers' time constant, which the
+       tail's kick decays with, from 70 to about 18 ns
+     - wake row (whole run, extracted core: 0.093 % ss_cold, 0.091 % ss_hot,
+       0.037 % tt, 0.016 % ff_hot, met)
    * - Duty spread in mismatch
      - ss_cold, 1.08 V, d = 0.66 V: 43.3 and 55.04 % in 20 samples
      - serious
@@ -194,8 +196,10 @@ the last column name their run.
        (d = 0.76 V, about 1.0 GHz) and bottom of the span; at d = 0.8 V the
        ring runs near 1.5 GHz, above the span, and the duty there is printed
        but not held
-     - duty rows, 20 samples (whole run, extracted core: 44.31 to 53.15 % in 19 samples, open); duty split deck (make duty-split,
-       schematic, ss_cold, d = 0.66 V)
+     - duty rows, 20 samples (whole run, extracted core, after the
+       restorer ahead of its drivers was made 1.5 times wider: 45.80 to
+       53.96 %, every sample starting, met); duty split deck (make
+       duty-split, schematic, ss_cold, d = 0.66 V)
    * - The stability bench's sink did not draw the ring's current
      - ss_hot: 186 uA at d = 0.7 V against about 144 uA for the ring, and a
        square law that gives 408 uA at 0.8 V
@@ -256,8 +260,9 @@ prototypes at the worst corners.
    * - The REF kick decays with the divider, not the loop
      - REF rises by 42 mV and is still 19 mV up at 400 ns
      - moderate
-     - divider units of a quarter of the resistance (about 70 ns); the kick
-       itself remains (open)
+     - divider units of a quarter of the resistance (about 70 ns), then a
+       bottom pair of a quarter of the area with divider capacitors to match
+       (about 18 ns); the kick itself remains but is gone by 300 ns
      - rails_wake deck; wake row
    * - The top pair leaves saturation at the top of the range at 1.08 V
      - ss_hot, d = 0.8 V: -0.04 V of margin, shift -2.6 mV at d = 0.74 V
@@ -299,8 +304,9 @@ Review of the changed rail drivers, as built
    * - A 20 ns EN pulse broke wake
      - ss_cold: 8.4 mV of d 300 ns after re-enable, about 7 % in frequency
      - serious
-     - the top pass device now turns off at once, but the REF kick still
-       leaves 2.07 % in frequency 300 ns after the pulse (open)
+     - the top pass device now turns off at once, and with the faster
+       dividers the pulse leaves -0.13 % in frequency 300 ns after it
+       (rails alone, schematic, ss_cold)
      - rails_wake deck (20 ns pulse case)
    * - Wake missed 1 % from a long disable at three corners
      - d error at 300 ns: 1.27 % ss_cold, 2.7 % tt, 3.6 % ff_hot in
@@ -334,6 +340,51 @@ Review of the changed rail drivers, as built
    * - sigma(d) still over 2 mV
      - 2.13 to 2.19 mV
      - minor
-     - not reached: 2.92 to 3.04 mV, set by the 48u/1u top mirror that the
-       top loop's margin needs (open)
+     - not reached: 3.00 to 3.07 mV with the smaller bottom pair, set by the
+       48u/1u top mirror that the top loop's margin needs (open)
      - rails_mismatch deck
+
+Changes after the core was drawn
+--------------------------------
+
+Two sizing changes closed the rows that the drawn core had left open. Neither
+changes a block's topology, a port or a loop, so neither went through a new
+plan review; each was checked bench by bench at every corner before the
+whole run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - The restorer could not follow the drawn ring at ss_hot
+     - whole macro, ss_hot, d = 0.8 V: the ring near 1.85 GHz, CLK skipping
+       cycles, so span and function gave no value
+     - serious
+     - every restorer device ahead of the clock drivers 1.5 times wider;
+       101.9 % swing at d = 0.815 V on stiff rails
+     - span, function and duty rows (whole run: 1.809 GHz settled at ss_hot,
+       100.7 % swing, duty 45.80 to 53.96 %)
+   * - The bottom dividers' time constant set the wake tail
+     - ss_cold: 1.51 % 300 ns after a 100 ns disable
+     - serious
+     - bottom pair 40u/1.5u instead of 80u/3u, divider MIM 0.25 pF across
+       and 0.1 pF to VSS
+     - wake row (whole run: 0.093 % at worst)
+   * - The stability bench drops the pair's gate from DIV
+     - ff_hot: bottom margin 65.3 deg from the bench, 58.9 deg from a
+       closed-loop double-injection check at d = 0
+     - moderate
+     - none yet: the bench needs a replica of the gate load on DIV or a
+       double-injection measurement (open list)
+     - stability_bottom row on the lower figure
+   * - The model bench's load table turned down past its last run
+     - ss_cold: the drivers' operating point settled at d = 1.018 V for a
+       0.8 V control, and the model row gave no value
+     - serious
+     - the table rises along its last measured step beyond the runs
+     - model and model_counts rows at every corner

@@ -23,7 +23,7 @@ from countclock.rawfile import read_raw  # noqa: E402
 
 CORNERS = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_hot": 1.32}
 COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
-SOURCE = "whole sign-off run, ring, restorer and first divider extracted"
+SOURCE = "whole sign-off run, ring, restorer and first divider extracted, drivers schematic"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)$")
 
 
@@ -40,32 +40,37 @@ def figures(path):
 
 
 def save(figure, name, caption):
-    figure.text(0.01, 0.01, caption, fontsize=7, color="0.3")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.01, 0.01, caption, fontsize=6, color="0.3")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(ROOT / "doc" / name, dpi=90)
     plt.close(figure)
     print(f"wrote doc/{name}")
 
 
 def frequency_against_d(run):
-    figure, axes = plt.subplots(figsize=(6, 4))
+    figure, axes = plt.subplots(figsize=(6, 4.2))
     for corner in CORNERS:
         span = figures(run / "spec/span" / corner / "post.log")
         points = sorted((float(name[3:7].replace("p", ".")), value) for name, value in span.items() if re.fullmatch(r"f_d\dp\d\d_ghz", name))
         if points:
             d, f = zip(*points)
-            axes.plot(d, f, "o-", color=COLOURS[corner], label=f"{corner} transistors")
+            axes.plot(d, f, ":", color=COLOURS[corner], alpha=0.5)
         model = figures(run / "spec/model" / corner / "command.log")
-        points = sorted((float(name[9:13].replace("p", ".")), value) for name, value in model.items() if re.fullmatch(r"f_model_d\dp\d\d_ghz", name))
-        if points:
-            d, f = zip(*points)
-            axes.plot(d, f, "x--", color=COLOURS[corner], label=f"{corner} model")
+        for prefix, style, label in (("f_macro", "o-", "transistors"), ("f_model", "x--", "model")):
+            points = sorted(
+                (float(name[len(prefix) + 2 : len(prefix) + 6].replace("p", ".")), value)
+                for name, value in model.items()
+                if re.fullmatch(prefix + r"_d\dp\d\d_ghz", name)
+            )
+            if points:
+                d, f = zip(*points)
+                axes.plot(d, f, style, color=COLOURS[corner], label=f"{corner} {label}")
     axes.axhspan(0.5, 1.0, color="0.9", zorder=0)
-    axes.set_xlabel("rail difference d (V)")
+    axes.set_xlabel("control d = 2 (VCTRL - VMID) (V)")
     axes.set_ylabel("counter clock (GHz)")
     axes.set_yscale("log")
     axes.legend(fontsize=7, ncol=2)
-    save(figure, "frequency_against_d.png", f"{SOURCE}; span bench (read from 40 ns) and model bench; shaded: 0.5 to 1.0 GHz")
+    save(figure, "frequency_against_d.png", f"{SOURCE};\nmodel bench (settled transistors and model), dotted: span bench steps read from 40 ns; shaded: 0.5 to 1.0 GHz")
 
 
 def duty_samples(run):
@@ -86,7 +91,7 @@ def duty_samples(run):
     axes.set_xlabel("mismatch sample")
     axes.set_ylabel("CLK duty cycle (%)")
     axes.legend(fontsize=7)
-    save(figure, "duty_samples.png", f"{SOURCE}; duty bench, 20 fixed-seed samples, ss_cold, 1.08 V; a missing point gave no value")
+    save(figure, "duty_samples.png", f"{SOURCE};\nduty bench, 20 fixed-seed samples, ss_cold, 1.08 V; a missing point gave no value")
 
 
 def wake(run):
@@ -106,7 +111,7 @@ def wake(run):
     axes.set_xlabel("time after enable (ns)")
     axes.set_ylabel("CLK/8 cycle against settled (%)")
     axes.legend(fontsize=7)
-    save(figure, "wake.png", f"{SOURCE}; wake bench, enable after a 100 ns disable, d = 0.7 V")
+    save(figure, "wake.png", f"{SOURCE};\nwake bench, enable after a 100 ns disable, d = 0.7 V")
 
 
 def loops(run, step=7):
@@ -125,7 +130,7 @@ def loops(run, step=7):
     phase.set_xlabel("frequency (Hz)")
     phase.set_ylim(0, 180)
     gain.legend(fontsize=6, ncol=2)
-    save(figure, "driver_loops.png", f"{SOURCE}; stability bench, loop broken at each OTA input, d = 0.{step} V, ring sink")
+    save(figure, "driver_loops.png", f"{SOURCE};\nstability bench, loop broken at each OTA input, d = 0.{step} V, ring sink; the bottom break drops the pair gate from DIV")
 
 
 def main(argv):

@@ -1,12 +1,13 @@
 Run times
 =========
 
-These are the times of one whole ``signoff run signoff/islcountclock.toml``
-with the drawn core extracted, on a machine with 8 cores, one ngspice thread
-a run and eight runs at a time. The whole run took 18 minutes 19 seconds of
-wall time and 113 minutes of CPU (user time of the run). The seconds below
-are the wall time of each run from its deck to its last file, which with one
-thread a run is close to its CPU time. They add up to about 115 minutes.
+These are the times of one whole CI run (``.ci/run``) on a clean clone, on a
+machine with 8 cores, one ngspice thread a run and eight runs at a time. The
+whole CI took 23 minutes 17 seconds of wall time and 115 minutes of CPU (user time, pip, pytest,
+the layout, both configurations and their faults). The seconds below are the
+wall time of each run from its deck to its last file; with one thread a run
+and eight runs sharing the machine they are somewhat above the run's own CPU
+time. They add up to about 116 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -17,55 +18,75 @@ thread a run is close to its CPU time. They add up to about 115 minutes.
      - ss_hot
      - ff_hot
    * - span
-     - 290
-     - 181
-     - 179
-     - 461
+     - 168
+     - 107
+     - 123
+     - 328
+   * - supply
+     - 317
+     - 269
+     - 231
+     - 361
+   * - wake
+     - 291
+     - 204
+     - 217
+     - 478
+   * - stability
+     - 31
+     - 25
+     - 27
+     - 43
+   * - startup
+     - 2
+     - 2
+     - 2
+     - 2
+   * - function
+     - 72
+     - 52
+     - 48
+     - 110
+   * - model
+     - 118
+     - 129
+     - 117
+     - 152
    * - duty (20 samples, ss_cold only)
      -
-     - 136 at most, 2127 in all
+     - 86 at most, 1488 in all
      -
      -
-   * - supply
-     - 422
-     - 300
-     - 310
-     - 593
-   * - wake
-     - 344
-     - 237
-     - 250
-     - 572
-   * - stability
-     - 36
-     - 31
-     - 31
-     - 52
-   * - startup
-     - 3
-     - 3
-     - 3
-     - 2
    * - power (tt only)
-     - 239
+     - 200
      -
      -
      -
-   * - function
-     - 64
-     - 42
-     - 36
-     - 89
+   * - selftest (tt only)
+     - 1117
+     -
+     -
+     -
+   * - flow and logic (no corner)
+     - 107 and 1
+     -
+     -
+     -
 
-The planted Miller fault reruns the stability bench at every corner and took
-64 s. ``signoff run signoff/core.toml`` (DRC, LVS, extraction, the two core
-benches and the layout fault) takes about 40 s. The planned limit of 3
-minutes of one thread a run is missed by supply and wake at every corner and
-by span at tt and ff_hot: their figures now come from runs of 200 to 360 ns
-read after the loops settle, because the loops settle in 100 to 200 ns after
-an operating-point start (see the design failure notes). On a machine with two
-cores the two configurations should take about an hour.
+The planted faults rerun their rows: the Miller fault the stability bench at
+every corner, the ring well fault the model bench at every corner, and the
+wrapping count the logic bench; together they took 248 s of wall time
+after the main runs. ``signoff run signoff/core.toml`` (DRC, LVS, extraction,
+the two core benches and the layout fault) takes about 30 s.
 
-Outside CI, ``make crossings`` took 3 minutes of wall time on two cores, the
-rails decks take 1 to 20 s each, and ``make duty-split`` about 30 minutes on
-one thread.
+The counter-in-the-loop run (selftest) is the longest: 1.18 us of the whole
+macro at tt, because the count window is 1 us. On an idle machine it takes
+about 12 minutes, and in CI, beside seven other runs, 19 minutes, which sets
+the wall time. The planned limit of 3 minutes of one thread a run is
+also missed by span, supply and wake at some corners, because their figures
+come from runs read after the loops settle. On a machine with two cores the
+two configurations should take a little over an hour.
+
+Outside CI, ``make crossings`` took about 1 minute of wall time on four
+threads, ``make jitter`` about 2 minutes, the rails decks take 1 to 20 s each,
+and ``make duty-split`` about 30 minutes on one thread.
