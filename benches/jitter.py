@@ -8,12 +8,12 @@ and the noise of the rail difference turned into frequency noise.
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from countclock.bench import simulate
 from countclock.measure import crossings
 from countclock.rawfile import read_raw
 
@@ -36,12 +36,8 @@ RING_CURRENT_UA = ((0.3, 0.080), (0.4, 1.45), (0.5, 13.9), (0.6, 63.0), (0.65, 1
 
 
 def ngspice(name, deck):
-    (FOLDER / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=FOLDER, capture_output=True, text=True, timeout=600)
-    (FOLDER / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {name}, see {FOLDER / name}.log")
-    return result.stdout
+    simulate(FOLDER, name, deck)
+    return (FOLDER / f"{name}.log").read_text()
 
 
 def stage_devices():

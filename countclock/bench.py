@@ -30,6 +30,28 @@ SETTLED_STEPS = 3
 SETTLED_TOLERANCE = 0.005
 
 
+def signoff_environment():
+    """Run folder, corner header, cell netlist and supply of the run that signoff started."""
+    try:
+        return (
+            Path(os.environ["SIGNOFF_DIR"]),
+            Path(os.environ["SIGNOFF_HEADER"]),
+            Path(os.environ["SIGNOFF_NETLIST"]),
+            float(os.environ["SIGNOFF_VDD"]),
+        )
+    except (KeyError, ValueError) as error:
+        raise PostError(f"signoff environment incomplete: {error}") from None
+
+
+def simulate(folder, name, deck):
+    """Write deck as NAME.sp in folder, run ngspice on it, keep NAME.log, and fail on any error."""
+    (Path(folder) / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
+    (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stdout.lower().split("circuit:")[-1]:
+        raise PostError(f"ngspice failed in {name}, see {name}.log")
+
+
 def write_spiceinit(folder, root):
     """ngspice start-up file for the kit's compiled models, one thread, decks found from root."""
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -43,18 +65,9 @@ class Macro:
     """The whole macro in the shared fixture, at one corner."""
 
     def __init__(self):
-        try:
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError) as error:
-            raise PostError(f"signoff environment incomplete: {error}") from None
+        self.folder, self.header, self.netlist, self.vdd = signoff_environment()
         self.root = Path.cwd()
         self.runs = 0
-        self._write_init()
-
-    def _write_init(self):
         write_spiceinit(self.folder, self.root)
 
     def run(self, d, vdd, stop=STOP):
@@ -77,17 +90,7 @@ write {name}.raw v(clk) i(vsupply)
 .endc
 .end
 """
-        (self.folder / f"{name}.sp").write_text(deck)
-        result = subprocess.run(
-            ["ngspice", "-b", f"{name}.sp"],
-            cwd=self.folder,
-            capture_output=True,
-            text=True,
-            timeout=900,
-        )
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or "error" in result.stdout.lower().split("circuit:")[-1]:
-            raise PostError(f"ngspice failed in {name}, see {name}.log")
+        simulate(self.folder, name, deck)
         return read_raw(self.folder / f"{name}.raw")
 
     def frequency(self, d, vdd, settled=False):

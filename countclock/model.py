@@ -11,7 +11,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import least_squares
 
-from countclock.bench import write_spiceinit
+from countclock.bench import signoff_environment, simulate, write_spiceinit
 from countclock.measure import MeasureError, crossings
 from countclock.post import SPAN_STEP, SPAN_TOP, PostError, full_swing
 from countclock.rawfile import RawFileError, read_raw
@@ -157,11 +157,8 @@ class BlockPoint:
 
 class Corner:
     def __init__(self):
+        self.folder, self.header, self.netlist, self.vdd = signoff_environment()
         try:
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.temp = float(os.environ["SIGNOFF_TEMP"])
             self.vmid = float(os.environ.get("SIGNOFF_VMID", "0.54"))
         except (KeyError, ValueError) as error:
@@ -171,20 +168,15 @@ class Corner:
                 raise PostError(f"{path} is missing")
         self.root = Path.cwd()
         self.runs = []
-        self._write_init()
-
-    def _write_init(self):
         write_spiceinit(self.folder, self.root)
 
     def simulate(self, name, deck):
-        (self.folder / f"{name}.sp").write_text(deck)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True, timeout=900)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.runs.append((name, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime))
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or "error" in result.stdout.lower().split("circuit:")[-1]:
-            raise PostError(f"ngspice failed in {name}, see {name}.log")
+        try:
+            simulate(self.folder, name, deck)
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.runs.append((name, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime))
 
     def head(self, title):
         return f"* {title}\n.include {self.header}\n.include {self.netlist}\n.param vdd = {self.vdd}\n"

@@ -229,16 +229,14 @@ def selftest(folder, vdd):
             raise PostError(f"selftest.raw has no {signal}")
     time = waves["time"]
 
-    # the window opens on the first REFCLK edge after START rises
+    # the window opens on the first REFCLK edge after START rises, and the
+    # clock's own frequency is read over the same 1 us
     start_rises, _ = crossings(time, waves["v(start)"], vdd / 2, 0.4 * vdd)
     if len(start_rises) != 1:
         raise PostError(f"{len(start_rises)} START edges in the run, one expected")
     opens = SELFTEST_REFCLK_FIRST + np.ceil((start_rises[0] - SELFTEST_REFCLK_FIRST) / SELFTEST_REFCLK) * SELFTEST_REFCLK
     closes = opens + SELFTEST_WINDOW
-    rises, _ = crossings(time, waves["v(clk8)"], vdd / 2, 0.4 * vdd, opens, closes)
-    if len(rises) < 3:
-        raise PostError(f"{len(rises)} CLK/8 rising edges in the window")
-    divided = (len(rises) - 1) / (rises[-1] - rises[0])
+    divided = frequency(time, waves["v(clk8)"], vdd / 2, 0.4 * vdd, opens, closes)
 
     # counter outputs at the end of the run, through 0 to 1 V bridges
     final = {signal: waves[signal][-1] for signal in ("v(done)", "v(pass)", *SELFTEST_COUNT)}
