@@ -483,14 +483,14 @@ from 4kTR). Figures at tt, 1.2 V, schematic ring stage and drivers:
      - 24 ps
      - 15 ps
    * - d noise, 1 kHz to 10 GHz
-     - 511 uV rms
-     - 513 uV rms
+     - 523 uV rms
+     - 519 uV rms
    * - over a 1 us ramp, from the rails' noise
-     - 990 ps (227 ps above 1 MHz)
-     - 623 ps (142 ps above 1 MHz)
+     - 1039 ps (233 ps above 1 MHz)
+     - 653 ps (145 ps above 1 MHz)
    * - over a 1 us ramp, in counter-clock periods
-     - 0.59
-     - 0.82
+     - 0.62
+     - 0.86
 
 The rails set the accumulated jitter, mostly through their noise below 1 MHz,
 which stays nearly constant over one ramp and acts as a gain error of that

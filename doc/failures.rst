@@ -399,3 +399,30 @@ Stability bench drops the pair's gate from DIV (open)
   closed-loop double-injection check, rails alone, schematic, d = 0). The row
   holds on the lower figure too. The break needs a replica of the gate load
   on DIV, or a double-injection measurement; it is on the open list.
+
+Model bench load table turned down past its runs
+  The model bench draws the ring's and restorer's measured currents in its
+  driver run through a table against d. Past the last block run the table
+  followed its cubic, which turned down, and its end point at 2 V was
+  negative. At ss_cold the drivers then found a second operating point at
+  d = 1.018 V for a 0.8 V control, and the model row gave no value in a
+  whole clean-clone run (so the ring well fault read as failing without the
+  fault). The table now rises along its last measured step beyond the runs;
+  the model row reads 0.53 % at ss_cold (whole run).
+
+Model fit readings
+  Four faults of the model bench's first cut, each found on one corner:
+
+  - Trapezoidal steps of 20 ps read the ring 0.4 to 0.5 % slow at 2.2 to
+    2.5 GHz, alike in block and macro runs. The model bench steps at a
+    hundredth of a period. The span, supply, wake and function decks still
+    use 20 ps; their rows hold with more margin than that.
+  - A macro run started from the driver run's state still drifted 0.25 mV
+    in d for 40 ns, because VDD was 0.27 mV off without the restorer's
+    current. The driver run now draws the restorer's current and holds VDD.
+  - The first two or three ring periods after the kick run fast, so
+    d = 0.55 V read 0.07 % high; block runs now skip four periods.
+  - The drivers hold d 20 to 50 mV above the control, so D_STOP, read at the
+    control, came out above d at the 0.62 V test setting at ss_cold and the
+    model's clock stopped there. The span steps are read at the d the drivers
+    hold.
