@@ -25,9 +25,9 @@ The bench drives VMID at 0.54 V and VCTRL at VMID + d/2. The top driver holds
 RTOP at VCTRL, and the bottom driver holds (RTOP + RBOT)/2 at VMID, so the
 ring sees d across it. The frequency is steep in d, so the useful span of d is
 narrow and moves with the corner: 0.5 to 1.0 GHz runs from about d = 0.65 to
-0.73 V at ss_cold and from about 0.43 to 0.51 V at ff_hot. Above the span the
-clock keeps running up to d = 0.8 V, the top of the control range, at every
-corner.
+0.73 V at ss_cold and from about 0.43 to 0.52 V at ff_hot (span bench, whole
+run, extracted core, steps read from 40 ns). Above the span the clock keeps
+running up to d = 0.8 V, the top of the control range, at every corner.
 
 While EN is low the bias and both drivers are off, a CMOS switch shorts RTOP
 to RBOT so the ring stops at once, a second one holds the rails on VMID so
