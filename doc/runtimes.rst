@@ -73,6 +73,12 @@ time. They add up to about 116 minutes.
      -
      -
 
+A second clean-clone run of the same benches a little later (figures equal to
+the last digit) took 32 minutes 43 seconds of wall time and 165 minutes of CPU,
+with every run 1.4 to 1.9 times slower and the selftest run at 1724 s, so the
+machine's own speed moves the total by half. That run is over the 30-minute
+aim; the selftest run, which sets the wall time, is the one to shorten first.
+
 The planted faults rerun their rows: the Miller fault the stability bench at
 every corner, the ring well fault the model bench at every corner, and the
 wrapping count the logic bench; together they took 248 s of wall time
