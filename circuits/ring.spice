@@ -3,7 +3,17 @@
 .subckt ring RTOP RBOT VMID VSS P1 P2 P3 P4 P5 P6 P7
 
 * Each node is driven from the node before it and, through an equal inverter, from three nodes
-* back. The ring PMOS sit in their own n-well on VMID, which forward-biases them by d/2.
+* back. Two inversions apart, that node moves the same way two stage delays earlier, so it starts
+* every edge ahead of the main input. A plain seven-stage ring reached only 0.54 GHz at ss_cold
+* with 0.8 V across it (bare-ring run of the plan review).
+* The ring PMOS sit in their own n-well on VMID, which forward-biases them by d/2.
+
+* sizes, every inverter
+* l=0.13u   minimum length, for speed
+* nmos 1.75u   1.36 GHz at ss_cold, d = 0.8 V, with the restorer's taps and the drawn wiring,
+*              over the 1.1 GHz sizing gate (core_ring, extracted)
+* pmos 2.6u    1.5 times the NMOS, so the node's edges match: 91 ps rising, 97 ps falling
+*              (20 to 80 % of d, ss_cold, d = 0.8 V, extracted)
 
 * stage 1
 xmp1a P1 P7 RTOP VMID sg13_lv_pmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
