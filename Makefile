@@ -1,30 +1,38 @@
 # islcountclock: tests, signoff and the benches run by hand
 
-CONFIGS := signoff/islcountclock.toml signoff/core.toml
 CONFIG := signoff/islcountclock.toml
-PYTHON ?= python3
 CORNER ?= tt
 RUNS ?= build/runs
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
+# Every Python of the project, signoff's posts and command benches included, runs in
+# build/venv, so that a system python3 that refuses pip installs still serves.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .PHONY: cosim jitter setup typical test pytest layout signoff lock plots ring-alone divider-alone duty-split nominal-copies rails-dc rails-wake rails-mismatch crossings
 
-setup:
-	$(PYTHON) -m pip install -q -r requirements.txt
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # whole circuit at one corner: frequency and duty at the top of the control range, then power at 1.0 GHz
-typical: layout
+typical: setup layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
 	signoff sim $(CONFIG) power --corner tt
 
-test: pytest signoff
+test: setup pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core, written to build/gds before any run that simulates it
-layout:
+layout: setup
 	$(PYTHON) layout/core.py
 
 # the self-test counter for the selftest deck's d_cosim
@@ -34,16 +42,22 @@ $(COSIM): rtl/selftest.sv benches/selftest_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-# both configurations run whole, one after the other; the first failure is reported at the end
+# Both configurations run whole and side by side, the core on two cores, each into its own
+# log; the logs are printed in turn so that each ends on its own verdict.
 signoff: layout cosim
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	status=0; \
+	signoff run signoff/islcountclock.toml -j 6 > build/logs/islcountclock.log 2>&1 & macro=$$!; \
+	signoff run signoff/core.toml -j 2 > build/logs/core.log 2>&1 || status=1; \
+	wait $$macro || status=1; \
+	cat build/logs/islcountclock.log build/logs/core.log; exit $$status
 
 # block benches at the crossings of the ranges, outside CI; figures go to doc/crossings.rst
 crossings: layout
 	signoff sim benches/crossings.toml stability startup core_ring core_divider -j 4 --out build/crossings
 
 # period-jitter estimate from .noise at tt, printed for the datasheet
-jitter:
+jitter: setup
 	$(PYTHON) -m benches.jitter
 
 lock:
@@ -62,7 +76,7 @@ rails-wake: benches/rails_wake.sp
 rails-mismatch: benches/rails_mismatch.sp
 # the duty split also needs copies of the ring and the restorer without mismatch
 duty-split: nominal-copies
-nominal-copies:
+nominal-copies: setup
 	mkdir -p $(RUNS)/duty-split
 	$(PYTHON) benches/nominal_copies.py $(RUNS)/duty-split/nominal.spice
 
