@@ -15,8 +15,8 @@ vck cksource 0 pulse(0 {vdd} {tck/4} 30p 30p {tck/2-30p} {tck})
 rck cksource ck 100
 
 * stage under test and the stage after it
-xdiv vdd 0 ck q tspc_div2
-xnext vdd 0 q q2 tspc_div2
+xdiv vdd 0 vdd ck q tspc_div2
+xnext vdd 0 vdd q q2 tspc_div2
 
 .control
 set num_threads=1

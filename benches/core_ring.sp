@@ -23,7 +23,7 @@ crail rtop rbot 0.5p
 xring rtop rbot vmidn 0 p1 p2 p3 p4 p5 p6 p7 ring
 xrest vdd 0 en p1 p2 p3 p4 p5 p6 p7 clk ckdiv restorer
 cclk clk 0 50f
-xdiv vdd 0 ckdiv q tspc_div2
+xdiv vdd 0 en ckdiv q tspc_div2
 
 * One odd node kicks the ring out of its symmetric state.
 .ic v(p1)={vmid + d/2} v(p2)={vmid - d/2} v(p3)={vmid + d/2} v(p4)={vmid - d/2}

@@ -41,9 +41,9 @@ vtest testsource 0 pulse(0 {vdd} {ttest} 30p 30p 1 2)
 rtest testsource test 1k
 
 * device under test
-xdiv1 vddiv 0 ck d2 tspc_div2
-xdiv2 vddiv 0 d2 d4 tspc_div2
-xdiv3 vddiv 0 d4 d8 tspc_div2
+xdiv1 vddiv 0 vddiv ck d2 tspc_div2
+xdiv2 vddiv 0 vddiv d2 d4 tspc_div2
+xdiv3 vddiv 0 vddiv d4 d8 tspc_div2
 xgate vddgate 0 test d8 tout testgate
 cload tout 0 50f
 

@@ -7,6 +7,8 @@
 .param ten = 1n
 .param toff = 2
 .param tgap = 100n
+.param tglitch = 1
+.param wglitch = 2n
 .param testlevel = vdd
 
 * supply through package and grid resistance
@@ -19,8 +21,10 @@ rvmid vmidpin vmid 1k
 vvctrl vctrlpin 0 {vmid + d/2}
 rvctrl vctrlpin vctrl 1k
 
-* EN sits at enstart until ten and rises in 30 ps, falls at toff and rises again tgap later
-ven enpin 0 pwl(0 {enstart} {ten} {enstart} {ten + 30p} {vdd} {toff} {vdd} {toff + 30p} 0
+* EN sits at enstart until ten and rises in 30 ps, drops for wglitch at tglitch, falls at
+* toff and rises again tgap later
+ven enpin 0 pwl(0 {enstart} {ten} {enstart} {ten + 30p} {vdd} {tglitch} {vdd} {tglitch + 30p} 0
++ {tglitch + wglitch} 0 {tglitch + wglitch + 30p} {vdd} {toff} {vdd} {toff + 30p} 0
 + {toff + tgap} 0 {toff + tgap + 30p} {vdd})
 ren enpin en 100
 vtest testpin 0 {testlevel}

@@ -35,16 +35,19 @@ xwenb ENB VSS cparasitic c=5f
 
 .subckt countclock VDD VSS EN TEST VMID VCTRL CLK TOUT CLK8
 
-xrails VDD VSS EN VMID VCTRL RTOP RBOT RTOP DIVBOT DIVBOT countclock_rails
+* enable, filtered at the pin; ENF for the clock gates, the later ENR for all else
+xen VDD VSS EN ENF ENR ENRB enable
+
+xrails VDD VSS ENR VMID VCTRL RTOP RBOT RTOP DIVBOT DIVBOT countclock_rails
 
 * ring and restorer
 xring RTOP RBOT VMID VSS P1 P2 P3 P4 P5 P6 P7 ring
-xrest VDD VSS EN P1 P2 P3 P4 P5 P6 P7 CLK CKDIV restorer
+xrest VDD VSS ENF P1 P2 P3 P4 P5 P6 P7 CLK CKDIV restorer
 
 * divide by eight
-xdiv1 VDD VSS CKDIV CLK2 tspc_div2
-xdiv2 VDD VSS CLK2 CLK4 tspc_div2
-xdiv3 VDD VSS CLK4 CLK8 tspc_div2
+xdiv1 VDD VSS ENR CKDIV CLK2 tspc_div2
+xdiv2 VDD VSS ENR CLK2 CLK4 tspc_div2
+xdiv3 VDD VSS ENR CLK4 CLK8 tspc_div2
 
 * test output
 xtest VDD VSS TEST CLK8 TOUT testgate

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from countclock import enable
 from countclock.measure import MeasureError, crossings, cycle_frequencies, duty_cycle, frequency, swing
 from countclock.rawfile import RawFileError, read_raw
 
@@ -28,6 +29,16 @@ WAKE_SETTLED = 1e-3
 
 # function deck: its last run holds the low test setting at the top of the supply range
 FUNCTION_HIGH_SUPPLY = 1.32
+
+# function deck's enable run: EN drops for 2 ns at 60 ns, falls at 260 ns and rises at 370 ns
+ENABLE_GLITCH = 60e-9
+ENABLE_GLITCH_WINDOW = 200e-9
+ENABLE_OFF = 260e-9
+ENABLE_ON = 370e-9
+ENABLE_SETTLED = 40e-9
+ENABLE_LAST_PULSE = 60e-9
+ENABLE_STANDBY = 100e-9
+ENABLE_STANDBY_WINDOW = 10e-9
 
 # selftest deck: REFCLK rises at 10 ns and every 20 ns after, and the window
 # is 50 of its cycles; COUNT is bridged out most significant bit first
@@ -219,6 +230,43 @@ def function(folder, vdd):
     low, high = swing(time, clk, start=WINDOW_START)
     figures["f_high_supply_ghz"] = running[0] / 1e9
     figures["clk_swing_high_supply_pct"] = 100 * (high - low) / FUNCTION_HIGH_SUPPLY
+    figures.update(enable_edges(folder, vdd))
+    return figures
+
+
+def enable_edges(folder, vdd):
+    waves = read_raw(Path(folder) / "function_enable.raw")
+    for signal in ("v(clk)", "i(vsupply)", "v(xdut.p1)", "v(xdut.rtop)", "v(xdut.rbot)"):
+        if signal not in waves:
+            raise PostError(f"function_enable.raw has no {signal}")
+    time, clk = waves["time"], waves["v(clk)"]
+    if time[-1] < ENABLE_ON + 100e-9:
+        raise PostError("the enable run ends before the restart can be seen")
+
+    # settled period, just before EN falls
+    settled = 1 / frequency(time, clk, vdd / 2, 0.4 * vdd, ENABLE_OFF - ENABLE_SETTLED, ENABLE_OFF)
+    figures = {"f_before_off_ghz": 1e-9 / settled}
+
+    # the glitch must leave the clock running
+    longest = enable.longest_period(time, clk, vdd, ENABLE_GLITCH, ENABLE_GLITCH + ENABLE_GLITCH_WINDOW)
+    figures["glitch_period_ratio"] = longest / settled
+
+    # no high phase cut short as the clock stops; the window opens half a period before EN falls
+    rises, falls = crossings(time, clk, vdd / 2, 0.4 * vdd, ENABLE_OFF - ENABLE_SETTLED, ENABLE_OFF)
+    opening = falls[-1] if len(falls) else ENABLE_OFF - settled
+    shortest = enable.shortest_high(time, clk, vdd, opening, ENABLE_OFF + ENABLE_LAST_PULSE)
+    figures["last_pulse_pct"] = 100 * shortest / (settled / 2)
+
+    # standby supply current, from the transient
+    begin = ENABLE_OFF + ENABLE_STANDBY
+    chosen = (time >= begin) & (time <= begin + ENABLE_STANDBY_WINDOW)
+    current = np.trapezoid(waves["i(vsupply)"][chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0])
+    figures["standby_ua"] = -1e6 * float(current)
+
+    # restart: clock edges before the ring's first full-swing cycle
+    ring = enable.ring_start(time, waves["v(xdut.p1)"], waves["v(xdut.rtop)"], waves["v(xdut.rbot)"], ENABLE_ON)
+    figures["ring_start_ns"] = 1e9 * (ring - ENABLE_ON)
+    figures["first_edges"] = enable.early_edges(time, clk, vdd, ENABLE_ON, ring)
     return figures
 
 

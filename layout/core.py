@@ -426,10 +426,11 @@ def tspc_div2():
         ("xmn5", "n", 0.6, "c", "y", "VSS", "VSS"),
         ("xmp6", "p", 1.0, "Q", "qb", "VDD", "VDD"),
         ("xmn6", "n", 0.5, "Q", "qb", "VSS", "VSS"),
+        ("xmp7", "p", 0.5, "qb", "EN", "VDD", "VDD"),
     )]
-    slots = Slots([("xmp1", "xmn1"), ("xmp2", "xmn3"), ("xmp3", "xmn2"), ("xmp4", "xmn4"), (None, "xmn5"),
-                   ("xmp6", "xmn6")], ports=["VDD", "VSS", "CK", "Q"])
-    tracks = ["CK", "a", "x", "b", "y", "c", "qb", "Q"]
+    slots = Slots([("xmp1", "xmn1"), ("xmp2", "xmn3"), ("xmp3", "xmn2"), ("xmp4", "xmn4"), ("xmp7", "xmn5"),
+                   ("xmp6", "xmn6")], ports=["VDD", "VSS", "EN", "CK", "Q"])
+    tracks = ["CK", "a EN", "x", "b", "y", "c", "qb", "Q"]
     return draw("tspc_div2", devices, slots, tracks, ("VDD", "VDD", "VSS", "VSS"))
 
 
