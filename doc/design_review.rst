@@ -388,3 +388,85 @@ whole run.
      - serious
      - the table rises along its last measured step beyond the runs
      - model and model_counts rows at every corner
+
+Enable path and clock gating
+----------------------------
+
+The landed macro let CLK rise as EN rose, cut its last high phase when EN fell,
+drew 82.8 uA from VDD with EN low at ff_hot, and restarted on a 3 ns EN glitch.
+The plan that mends these adds a block (an enable filter at the pin), two
+clock-gate latches in the restorer, parking devices in the restorer and a reset
+in each TSPC stage, so it went to one reviewer who had no part in it, with the
+landed circuits and the whole plan. The reviewer ran sketches of the new parts
+on the schematic (one thread a run, its own folder) and reported six faults.
+The plan was changed for each before the restorer was redrawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - CKDIV's clock-gate latch is never reset
+     - ff_hot, d = 0 with EN high: the landed restorer rests with mixb high,
+       so the CKDIV latch, transparent only while mixb is low, keeps its old
+       "enabled" through the disable; the divider then sits with its clock
+       high and draws 117 to 299 uA, and CKDIV's first rise at the next wake
+       is not a ring edge
+     - serious
+     - both latches are reset to "disabled" while ENR is low, and ENR is a
+       third input of both clock NAND gates, so CLK and CKDIV are low whenever
+       ENR is low
+     - function_standby and function_first_edge at every corner
+   * - mixb is no complement of mixa
+     - d = 0.8 V: mixa and mixb are both above VDD/2 for about 17 % of each
+       period (ff_hot and ss_cold), so a latch clocked by the pair stays open
+       54 ps into a 158 ps high phase at ff_hot and an ENF edge there gives a
+       runt on CLK
+     - moderate
+     - each latch is clocked by a true complement pair that leads its NAND
+       input: outa with compa for CLK, outb with compb for CKDIV, with equal
+       loads on both sides of the latch
+     - function_last_pulse at every corner
+   * - The filter remembers earlier EN edges
+     - every corner: EN high for 3 ns after a long low, then low for 2 ns,
+       reaches ENF and ENR in full; ff_hot: EN low 5 ns, high 2 ns, low 2 ns
+       gives a 1.98 ns low on ENR, which shorts the rails as the landed
+       macro's glitch did
+     - moderate
+     - each rising EN empties both delay lines at once through a switch on
+       each RC node; a pulse longer than T1 + T2 is a disable, and then the
+       clock gates have closed T2 before the rails stop
+     - enable filter bench at five corners (below); function_en_glitch
+   * - The shortest filter delay is not at ff_hot
+     - with the reviewer's sketch, T1 is 2.90 ns at sf, 1.32 V, 85 C, bcs
+       against 3.02 ns at ff_hot
+     - minor
+     - rhigh 0.5u by 22u into 0.1 pF: T1 is 3.71 ns at ff_hot and 4.05 ns at
+       that crossing, T1 + T2 at most 19.95 ns (ss_cold)
+     - enable filter bench
+   * - CLK runs on for T1 and up to a period after EN falls
+     - ss_cold: about 11 further CLK cycles before the gate closes
+     - minor
+     - intended, since it is what filters the glitch; the datasheet gives the
+       stop latency, and function_hold holds the level with EN low from the
+       start of its run
+     - datasheet, Enable
+   * - A shared footer leans the duty
+     - schematic sketch, d = 0.8 V: a 3u footer shared by the restorer's
+       three input NMOS moves the duty from 50.26 to 48.32 % at ss_hot
+     - minor
+     - footer sized with the inputs and the duty re-centred with it
+     - core_ring duty rows, duty rows with 20 samples
+
+The enable filter alone (schematic, one bench a corner, EN through 100 ohm, ENR
+loaded with 80 fF) gives T1, from EN falling to ENF falling, of 6.33 ns at tt,
+11.07 ns at ss_cold, 8.32 ns at ss_hot, 3.71 ns at ff_hot and 4.05 ns at sf,
+1.32 V, 85 C, bcs. ENR falls 11.92, 19.95, 15.23, 7.09 and 7.28 ns after EN.
+Rising edges pass in 0.15 to 0.33 ns. ENR stays above 99.9 % of VDD at every one
+of these corners for a single 2 ns low, for a 2 ns low 3 ns after EN rose from a
+100 ns low, and for a 5 ns low, 2 ns high and 2 ns low in a row. The block draws
+under 0.1 uA when idle.
