@@ -42,15 +42,19 @@ $(COSIM): rtl/selftest.sv benches/selftest_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-# Both configurations run whole and side by side, the core on two cores, each into its own
-# log; the logs are printed in turn so that each ends on its own verdict.
+# The three configurations run whole and side by side, each into its own log, so that the
+# counter-in-the-loop run starts at once; the logs are printed in turn so that each ends on
+# its own verdict.
+CONFIGS := islcountclock selftest core
 signoff: layout cosim
 	mkdir -p build/logs
 	status=0; \
-	signoff run signoff/islcountclock.toml -j 6 > build/logs/islcountclock.log 2>&1 & macro=$$!; \
-	signoff run signoff/core.toml -j 2 > build/logs/core.log 2>&1 || status=1; \
-	wait $$macro || status=1; \
-	cat build/logs/islcountclock.log build/logs/core.log; exit $$status
+	signoff run signoff/selftest.toml -j 1 > build/logs/selftest.log 2>&1 & selftest=$$!; \
+	signoff run signoff/core.toml -j 1 > build/logs/core.log 2>&1 & core=$$!; \
+	signoff run signoff/islcountclock.toml -j 8 > build/logs/islcountclock.log 2>&1 || status=1; \
+	wait $$selftest || status=1; \
+	wait $$core || status=1; \
+	for config in $(CONFIGS); do cat build/logs/$$config.log; done; exit $$status
 
 # block benches at the crossings of the ranges, outside CI; figures go to doc/crossings.rst
 crossings: layout

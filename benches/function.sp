@@ -22,11 +22,13 @@ reset
 tran 20p 5n
 write function_hold.raw v(clk)
 
-* enable edges
+* enable edges, at the low test setting
 * A 2 ns EN-low pulse at 60 ns, EN low from 260 to 370 ns, then the restart from that
-* disabled state, which at ss_cold takes about 100 ns to its first ring cycle.
+* disabled state, which at ss_cold takes about 100 ns to its first ring cycle. The low setting
+* has the longest clock phases and costs the least to simulate.
 alterparam enstart = vdd
 alterparam ten = 1n
+alterparam d = 0.62
 alterparam tglitch = 60n
 alterparam toff = 260n
 alterparam tgap = 110n
