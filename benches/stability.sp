@@ -1,4 +1,4 @@
-* stability: loop-break AC of both rail drivers over the control range, ring replaced by a matched sink
+* stability: double-injection AC of both rail drivers over the control range, ring replaced by a matched sink
 
 .param d = 0.4
 .param sinkw = 1u
@@ -37,25 +37,22 @@ vunit TOPC UNITD 0
 xunit UNITD UNITD BOTC 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ic v(pc1)={vmid - dring/2} v(pc2)={vmid + dring/2} v(pc3)={vmid - dring/2} v(pc4)={vmid + dring/2}
 
-* top loop open at SNSTOP
-ren1 VDD EN1 1k
-rvmid1 VMIDS VMID1 1k
-rvctrl1 VCTRLS VCTRL1 1k
-xrails1 VDD 0 EN1 VMID1 VCTRL1 RTOP1 RBOT1 SNSTOP1 DIV1 DIV1 countclock_rails
-xsink1 RTOP1 RBOT1 0 ringsink
-lbreak1 RTOP1 SNSTOP1 1e9
-cbreak1 SNSTOP1 INJ1 1
-vinj1 INJ1 0 dc 0 ac 1
-
-* bottom loop open at SNSBOT
-ren2 VDD EN2 1k
-rvmid2 VMIDS VMID2 1k
-rvctrl2 VCTRLS VCTRL2 1k
-xrails2 VDD 0 EN2 VMID2 VCTRL2 RTOP2 RBOT2 RTOP2 DIV2 SNSBOT2 countclock_rails
-xsink2 RTOP2 RBOT2 0 ringsink
-lbreak2 DIV2 SNSBOT2 1e9
-cbreak2 SNSBOT2 INJ2 1
-vinj2 INJ2 0 dc 0 ac 1
+* both loops closed, one probe at each OTA input
+* We read each loop by Middlebrook's double injection, a 0 V source in series
+* and a 0 A source into the driving side, excited one at a time. A plain break
+* at the pair gate drops the gate's load from the driving side, which on DIV is
+* most of the node's capacitance, so the bottom margin read 6 degrees high.
+* No node here may be called VMID, because its voltage would shadow the vmid
+* parameter that the ring measures use.
+ren VDD ENR 1k
+rvmid VMIDS VMIDR 1k
+rvctrl VCTRLS VCTRLR 1k
+xrails VDD 0 ENR VMIDR VCTRLR RTOP RBOT SNSTOP DIV SNSBOT countclock_rails
+xsink RTOP RBOT 0 ringsink
+vprobetop SNSTOP RTOP dc 0 ac 0
+iprobetop 0 RTOP dc 0 ac 0
+vprobebot SNSBOT DIV dc 0 ac 0
+iprobebot 0 DIV dc 0 ac 0
 
 .control
 set num_threads=1
@@ -77,7 +74,7 @@ while step < 9
   set ring_runs = 0
   if dval > 0.45
     op
-    let dloop = v(rtop1) - v(rbot1)
+    let dloop = v(rtop) - v(rbot)
     alterparam dring = $&dloop
     reset
     * Trapezoidal steps ring on the stiff bench rails and shrink the time step to 0.5 ps.
@@ -103,9 +100,8 @@ while step < 9
     reset
   end
   op
-  let isink_ua = 1e6*i(v.xsink1.vsense)
-  let dtop = v(rtop1) - v(rbot1)
-  let dbot = v(rtop2) - v(rbot2)
+  let isink_ua = 1e6*i(v.xsink.vsense)
+  let dloop = v(rtop) - v(rbot)
   if $ring_runs = 1
     let sink_error = 100*abs(isink_ua/$iring_text - 1)
     echo "iring_ua_d0p$&step = $iring_text"
@@ -115,11 +111,31 @@ while step < 9
     end
   end
   echo "isink_ua_d0p$&step = $&isink_ua"
-  echo "d_top_loop_d0p$&step = $&dtop"
-  echo "d_bottom_loop_d0p$&step = $&dbot"
-  ac dec 40 10k 2G
+  echo "d_loop_d0p$&step = $&dloop"
 
-  let looptop = -v(rtop1)/v(snstop1)
+  * voltage then current injection at each probe
+  alter @vprobetop[acmag] = 1
+  ac dec 40 10k 2G
+  set topv = $curplot
+  alter @vprobetop[acmag] = 0
+  alter @iprobetop[acmag] = 1
+  ac dec 40 10k 2G
+  set topi = $curplot
+  alter @iprobetop[acmag] = 0
+  alter @vprobebot[acmag] = 1
+  ac dec 40 10k 2G
+  set botv = $curplot
+  alter @vprobebot[acmag] = 0
+  alter @iprobebot[acmag] = 1
+  ac dec 40 10k 2G
+  set boti = $curplot
+  alter @iprobebot[acmag] = 0
+
+  * loop gains, (Tv Ti - 1)/(Tv + Ti + 2)
+  * Each probe source carries its current from the gate side into the driving side.
+  let tvtop = -{$topv}.v(rtop)/{$topv}.v(snstop)
+  let titop = -(1 + {$topi}.i(vprobetop))/{$topi}.i(vprobetop)
+  let looptop = (tvtop*titop - 1)/(tvtop + titop + 2)
   let magtop = db(looptop)
   let phtop = 180 + cph(looptop)*180/pi
   let fu_top = -1
@@ -128,7 +144,9 @@ while step < 9
   meas ac pm_top find phtop at=$&fu_top
   let dc_top = magtop[0]
 
-  let loopbot = -v(div2)/v(snsbot2)
+  let tvbot = -{$botv}.v(div)/{$botv}.v(snsbot)
+  let tibot = -(1 + {$boti}.i(vprobebot))/{$boti}.i(vprobebot)
+  let loopbot = (tvbot*tibot - 1)/(tvbot + tibot + 2)
   let magbot = db(loopbot)
   let phbot = 180 + cph(loopbot)*180/pi
   let fu_bot = -1
