@@ -99,6 +99,13 @@ module selftest_tb;
       check($realtime - window_rise == WINDOW_NS,
             $sformatf("window lasted %0.3f ns", $realtime - window_rise));
 
+  // CLK/8 rises while the window is high, which is exactly what COUNT must hold.
+  // The window changes on REFCLK through a nonblocking assignment, so a rise at the
+  // same instant sees the old level here as it does in the synchroniser.
+  int window_edges = 0;
+
+  always @(posedge clk8) if (dut.window === 1'b1) window_edges++;
+
   // bench steps
   // Inputs change on the falling edge of REFCLK, away from the edges the counter uses.
   task automatic reset_counter();
@@ -170,6 +177,7 @@ module selftest_tb;
   // START for the given cycles, DONE within its bound
   task automatic measure(input int high_cycles, output int cycles);
     @(negedge refclk) start = 1'b1;
+    window_edges = 0;
     @(posedge refclk) #1;
     check(done === 1'b0, "done falls on the accepted edge");
     cycles = 0;
@@ -189,10 +197,15 @@ module selftest_tb;
 
   task automatic expect_result(input real expected, input bit verdict, input bit verdict_all,
                                input string what);
+    int exact;
     real error;
-    error = $itor(count) - (expected > 511.0 ? 511.0 : expected);
+    exact = window_edges > 511 ? 511 : window_edges;
+    check(count === 9'(exact),
+          $sformatf("%s: count %0d, %0d CLK/8 rises in the window", what, count, window_edges));
+    // the rises themselves against the clock period, which checks the bench
+    error = $itor(window_edges) - expected;
     check(error <= 1.0 && error >= -1.0,
-          $sformatf("%s: count %0d, expected %0.2f", what, count, expected));
+          $sformatf("%s: %0d CLK/8 rises in the window, %0.2f expected", what, window_edges, expected));
     check(pass === verdict, $sformatf("%s: pass %b, expected %b", what, pass, verdict));
     check(pass_all === verdict_all,
           $sformatf("%s: pass_all %b, expected %b", what, pass_all, verdict_all));
