@@ -31,7 +31,7 @@ aoutputs [dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone dpass dpassall]
 .control
 set num_threads=1
 tran 20p 1180n
-write selftest.raw v(clk8) v(start) v(done) v(pass) v(passall) v(count8) v(count7) v(count6) v(count5)
+write selftest.raw v(refclk) v(clk8) v(start) v(done) v(pass) v(passall) v(count8) v(count7) v(count6) v(count5)
 + v(count4) v(count3) v(count2) v(count1) v(count0)
 rusage totcputime
 .endc

@@ -96,3 +96,37 @@ def swing(time, value, start=None, stop=None):
     """Return (lowest, highest) value in the window."""
     time, value = _window(time, value, start, stop)
     return float(value.min()), float(value.max())
+
+
+def cycle_swing(time, value, vdd, start=None, stop=None, hysteresis=None, min_cycles=2):
+    """Swing of the weakest whole cycle in the window, in percent of vdd.
+
+    Each cycle runs from a rising crossing of vdd / 2 to the next. Its high level
+    is the highest sample between the rise and the fall, its low level the lowest
+    sample between the fall and the next rise, each clipped to 0 and vdd, so
+    overshoot past the rails adds nothing. The figure is the lowest high level
+    minus the highest low level. The band vdd / 2 +/- hysteresis (10 % of vdd by
+    default) decides what counts as an edge: a pulse that stays inside it is not
+    a cycle.
+    """
+    vdd = float(vdd)
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise MeasureError(f"vdd must be a positive number, not {vdd}")
+    hysteresis = 0.1 * vdd if hysteresis is None else hysteresis
+    rises, falls = crossings(time, value, vdd / 2, hysteresis, start, stop)
+    if len(rises) < min_cycles + 1:
+        raise MeasureError(f"{len(rises)} rising edges, {min_cycles + 1} needed")
+    time, value = _window(time, value, start, stop)
+
+    highs, lows = [], []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if len(inside) != 1:
+            raise MeasureError("rising and falling edges do not alternate")
+        high = value[(time >= begin) & (time <= inside[0])]
+        low = value[(time >= inside[0]) & (time <= end)]
+        if high.size == 0 or low.size == 0:
+            raise MeasureError("a cycle holds no sample in its high or low phase")
+        highs.append(min(high.max(), vdd))
+        lows.append(max(low.min(), 0.0))
+    return 100.0 * (min(highs) - max(lows)) / vdd

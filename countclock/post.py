@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from countclock.measure import MeasureError, crossings, cycle_frequencies, duty_cycle, frequency, swing
+from countclock.measure import MeasureError, crossings, cycle_frequencies, cycle_swing, duty_cycle, frequency, swing
 from countclock.rawfile import RawFileError, read_raw
 
 # span deck: d steps down from the top of the control range
@@ -29,23 +29,37 @@ WAKE_SETTLED = 1e-3
 # function deck: its last run holds the low test setting at the top of the supply range
 FUNCTION_HIGH_SUPPLY = 1.32
 
-# selftest deck: REFCLK rises at 10 ns and every 20 ns after, and the window
-# is 50 of its cycles; COUNT is bridged out most significant bit first
-SELFTEST_REFCLK_FIRST = 10e-9
-SELFTEST_REFCLK = 20e-9
-SELFTEST_WINDOW = 50 * SELFTEST_REFCLK
+# selftest deck: the window is 50 REFCLK cycles, from the first REFCLK rise
+# after START rises; the counter sees its pins through bridges that switch at
+# 0.6 V, and COUNT is bridged out most significant bit first
+SELFTEST_CYCLES = 50
+SELFTEST_THRESHOLD = 0.6
 SELFTEST_COUNT = tuple(f"v(count{bit})" for bit in range(8, -1, -1))
 
 # A clock runs when it crosses 10 % and 90 % of VDD this often in the window.
 # Runs that start from an operating point are measured from 40 ns on, once the
-# rails have taken up the ring's current, and settled runs from 160 ns on.
+# rails have taken up the ring's current, though they still read a few percent high.
 MIN_CYCLES = 4
 WINDOW_START = 40e-9
-SETTLED_START = 160e-9
+
+# A settled reading is the last of two windows at the end of a run, and it is
+# refused when the frequency moves by more than 0.1 % or the duty by more than
+# 0.1 point from the window before.
+SETTLED_WINDOW = 20e-9
+SETTLED_DRIFT = 1e-3
+SETTLED_DUTY_DRIFT = 0.1
 
 
 class PostError(RuntimeError):
     pass
+
+
+class SettleError(PostError):
+    """A reading refused for drift, which keeps the reading so that it can still be printed."""
+
+    def __init__(self, message, reading):
+        super().__init__(message)
+        self.reading = reading
 
 
 def _supply():
@@ -77,6 +91,34 @@ def full_swing(time, value, vdd, start=WINDOW_START, stop=None):
     )
 
 
+def settled(time, value, vdd, what, guard="frequency", window=SETTLED_WINDOW):
+    """Frequency, duty and their drifts over the last two windows of a run.
+
+    The frequency and duty are those of the last window, and the drifts their
+    changes from the window before, the frequency's in percent and the duty's in
+    points, both as magnitudes. The guard names the one that must hold still:
+    "frequency" within SETTLED_DRIFT, or "duty" within SETTLED_DUTY_DRIFT.
+    """
+    if guard not in ("frequency", "duty"):
+        raise ValueError(f"guard must be 'frequency' or 'duty', not {guard!r}")
+    stop = time[-1]
+    earlier = full_swing(time, value, vdd, start=stop - 2 * window, stop=stop - window)
+    last = full_swing(time, value, vdd, start=stop - window, stop=stop)
+    if earlier is None or last is None:
+        raise PostError(f"the counter clock does not run full swing in the last two windows of {what}")
+    reading = {
+        "frequency": last[0],
+        "duty": last[1],
+        "drift_pct": 100 * abs(last[0] / earlier[0] - 1),
+        "duty_drift": abs(last[1] - earlier[1]),
+    }
+    if guard == "frequency" and reading["drift_pct"] > 100 * SETTLED_DRIFT:
+        raise SettleError(f"{what} still drifts by {reading['drift_pct']:.3f} % between its last two windows", reading)
+    if guard == "duty" and reading["duty_drift"] > SETTLED_DUTY_DRIFT:
+        raise SettleError(f"the duty of {what} still moves by {reading['duty_drift']:.3f} points between its last two windows", reading)
+    return reading
+
+
 def span(folder, vdd):
     steps = [path for path in Path(folder).glob("span_*.raw") if path.stem.split("_")[1].isdigit()]
     files = sorted(steps, key=lambda path: int(path.stem.split("_")[1]))
@@ -94,15 +136,32 @@ def span(folder, vdd):
         if running is None:
             break
         bottom = running[0] / 1e9
-    time, clk = _wave(folder, "span_top_settled.raw", "v(clk)")
-    settled = full_swing(time, clk, vdd, start=SETTLED_START)
-    if settled is None:
-        raise PostError("the counter clock does not run full swing at the top of the control range")
-    figures["f_top_ghz"] = settled[0] / 1e9
     if bottom is None:
+        _print(figures)
         raise PostError("no step of the descent runs full swing")
     figures["f_bottom_ghz"] = bottom
+
+    time, clk = _wave(folder, "span_top_settled.raw", "v(clk)")
+    try:
+        top = settled(time, clk, vdd, "span_top_settled.raw")
+    except SettleError as error:
+        figures["f_top_ghz"] = error.reading["frequency"] / 1e9
+        figures["f_top_drift_pct"] = error.reading["drift_pct"]
+        _print(figures)
+        raise
+    except PostError:
+        _print(figures)
+        raise PostError("the counter clock does not run full swing at the top of the control range") from None
+    figures["f_top_ghz"] = top["frequency"] / 1e9
+    figures["f_top_drift_pct"] = top["drift_pct"]
     return figures
+
+
+def _setting(figures, setting, reading):
+    figures[f"f_{setting}_ghz"] = reading["frequency"] / 1e9
+    figures[f"f_{setting}_drift_pct"] = reading["drift_pct"]
+    figures[f"duty_{setting}_pct"] = reading["duty"]
+    figures[f"duty_{setting}_drift_pct"] = reading["duty_drift"]
 
 
 def duty(folder, vdd):
@@ -116,19 +175,24 @@ def duty(folder, vdd):
     figures["f_top_ghz"] = top[0] / 1e9
     figures["duty_top_pct"] = top[1]
 
-    # duty is held over the span, at its top and bottom
-    settings = {}
+    # duty is held over the span, at its top and bottom, each read once settled
+    duties = []
     for setting in ("span", "low"):
         time, clk = _wave(folder, f"duty_{setting}.raw", "v(clk)")
-        settings[setting] = full_swing(time, clk, vdd)
-        if settings[setting] is None:
+        try:
+            reading = settled(time, clk, vdd, f"duty_{setting}.raw", guard="duty")
+        except SettleError as error:
+            _setting(figures, setting, error.reading)
             _print(figures)
-            raise PostError(f"the counter clock does not run full swing in duty_{setting}.raw")
-        figures[f"f_{setting}_ghz"] = settings[setting][0] / 1e9
-        figures[f"duty_{setting}_pct"] = settings[setting][1]
+            raise
+        except PostError:
+            _print(figures)
+            raise
+        _setting(figures, setting, reading)
+        duties.append(reading["duty"])
     figures["f_bottom_ghz"] = figures.pop("f_low_ghz")
-    figures["duty_min_pct"] = min(running[1] for running in settings.values())
-    figures["duty_max_pct"] = max(running[1] for running in settings.values())
+    figures["duty_min_pct"] = min(duties)
+    figures["duty_max_pct"] = max(duties)
     return figures
 
 
@@ -190,13 +254,12 @@ def function(folder, vdd):
     # frequencies over one interval, free of the slow drift of the rails.
     clock_rises, _ = crossings(time, clk, vdd / 2, 0.4 * vdd, start)
     counted = np.count_nonzero((clock_rises > begin) & (clock_rises <= end))
-    low, high = swing(time, clk, start=start)
     figures = {
         "f_clk_ghz": clock[0] / 1e9,
         "clk_duty_pct": clock[1],
         "f_tout_mhz": divided / 1e6,
         "divide_ratio": counted / (len(divided_rises) - 1),
-        "clk_swing_pct": 100 * (high - low) / vdd,
+        "clk_swing_pct": cycle_swing(time, clk, vdd, start=start),
     }
 
     time, clk = _wave(folder, "function_quiet.raw", "v(clk)")
@@ -216,43 +279,57 @@ def function(folder, vdd):
     if running is None:
         _print(figures)
         raise PostError("the counter clock does not run full swing at d = 0.62 V and 1.32 V")
-    low, high = swing(time, clk, start=WINDOW_START)
     figures["f_high_supply_ghz"] = running[0] / 1e9
-    figures["clk_swing_high_supply_pct"] = 100 * (high - low) / FUNCTION_HIGH_SUPPLY
+    figures["clk_swing_high_supply_pct"] = cycle_swing(time, clk, FUNCTION_HIGH_SUPPLY, start=WINDOW_START)
     return figures
 
 
 def selftest(folder, vdd):
     waves = read_raw(Path(folder) / "selftest.raw")
-    for signal in ("v(clk8)", "v(start)", "v(done)", "v(pass)", *SELFTEST_COUNT):
+    for signal in ("v(refclk)", "v(clk8)", "v(start)", "v(done)", "v(pass)", *SELFTEST_COUNT):
         if signal not in waves:
             raise PostError(f"selftest.raw has no {signal}")
     time = waves["time"]
+    level, band = SELFTEST_THRESHOLD, 0.4 * vdd
 
-    # the window opens on the first REFCLK edge after START rises, and the
-    # clock's own frequency is read over the same 1 us
-    start_rises, _ = crossings(time, waves["v(start)"], vdd / 2, 0.4 * vdd)
+    # window from the REFCLK edge that takes START, for 50 REFCLK cycles
+    start_rises, _ = crossings(time, waves["v(start)"], level, band)
     if len(start_rises) != 1:
         raise PostError(f"{len(start_rises)} START edges in the run, one expected")
-    opens = SELFTEST_REFCLK_FIRST + np.ceil((start_rises[0] - SELFTEST_REFCLK_FIRST) / SELFTEST_REFCLK) * SELFTEST_REFCLK
-    closes = opens + SELFTEST_WINDOW
-    divided = frequency(time, waves["v(clk8)"], vdd / 2, 0.4 * vdd, opens, closes)
+    reference, _ = crossings(time, waves["v(refclk)"], level, band)
+    after = reference[reference > start_rises[0]]
+    if len(after) < SELFTEST_CYCLES + 1:
+        raise PostError(f"{len(after)} REFCLK edges after START, {SELFTEST_CYCLES + 1} needed to close the window")
+    opens, closes = after[0], after[SELFTEST_CYCLES]
+
+    # The synchroniser's first flop takes the window on the first CLK8 rise after
+    # it opens, the counter clears on the next and counts from the one after, and
+    # the same two-rise lag closes it. COUNT is therefore the number of CLK8 rises
+    # in (opens, closes], whatever the phase.
+    divided_rises, _ = crossings(time, waves["v(clk8)"], level, band)
+    edges = int(np.count_nonzero((divided_rises > opens) & (divided_rises <= closes)))
+    if edges < 2:
+        raise PostError(f"{edges} CLK8 rising edges inside the window")
+    margin = np.min(np.abs(np.concatenate((divided_rises - opens, divided_rises - closes))))
+    divided = frequency(time, waves["v(clk8)"], level, band, opens, closes)
 
     # counter outputs at the end of the run, through 0 to 1 V bridges
     final = {signal: waves[signal][-1] for signal in ("v(done)", "v(pass)", *SELFTEST_COUNT)}
-    unsettled = [signal for signal, level in final.items() if 0.1 < level < 0.9]
+    unsettled = [signal for signal, value in final.items() if 0.1 < value < 0.9]
     if unsettled:
         raise PostError(f"counter outputs between levels at the end of the run: {', '.join(unsettled)}")
     if final["v(done)"] < 0.5:
         raise PostError("DONE is not high at the end of the run")
     count = sum(1 << bit for bit, signal in enumerate(reversed(SELFTEST_COUNT)) if final[signal] > 0.5)
-    expected = divided * SELFTEST_WINDOW
     return {
         "f_clk8_mhz": divided / 1e6,
-        "expected_counts": expected,
+        "expected_counts": divided * (closes - opens),
+        "window_edges": edges,
+        "window_margin_ps": 1e12 * margin,
         "count": count,
         "pass": 1 if final["v(pass)"] > 0.5 else 0,
-        "count_error": abs(count - expected),
+        "count_error": count - edges,
+        "count_error_abs": abs(count - edges),
     }
 
 

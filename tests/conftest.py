@@ -2,6 +2,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 CASES = Path(__file__).parent / "cases"
@@ -22,3 +23,19 @@ def run_deck(tmp_path):
         return tmp_path
 
     return run
+
+
+def write_raw(path, waves):
+    """Write {name: array} as a binary ngspice raw file, time first."""
+    names = list(waves)
+    lines = [
+        "Title: test case",
+        "Plotname: Transient Analysis",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(waves[names[0]])}",
+        "Variables:",
+    ]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    table = np.column_stack([np.asarray(waves[name], dtype="<f8") for name in names])
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode("ascii") + table.tobytes())

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from countclock import MeasureError, crossings, duty_cycle, edge_count, frequency, swing
-from countclock.measure import cycle_frequencies
+from countclock.measure import cycle_frequencies, cycle_swing
 
 
 def square(frequency_hz, duty, cycles=20, start_high=False, points=200):
@@ -85,3 +85,56 @@ def test_bad_inputs_fail():
         frequency([0.0, 1.0, 2.0], [0.0, np.nan, 0.0], 0.5)
     with pytest.raises(MeasureError):
         edge_count([0.0, 1.0], [0.0, 1.0], 0.5, edge="both")
+
+
+def test_cycle_swing_of_clean_clock():
+    time, value = square(1e9, 0.5)
+    assert cycle_swing(time, value, 1.2) == pytest.approx(100.0)
+    assert cycle_swing(time, 0.1 + 0.9 * value, 1.2) == pytest.approx(100 * (1.18 - 0.1) / 1.2)
+
+
+def test_cycle_swing_clips_overshoot():
+    # ringing past both rails adds nothing, where the plain span reads 110 %
+    time, value = square(1e9, 0.5)
+    ringing = value + 0.06 * np.sin(2 * np.pi * 7e9 * time)
+    low, high = swing(time, ringing)
+    assert 100 * (high - low) / 1.2 > 105
+    assert cycle_swing(time, ringing, 1.2) == pytest.approx(100.0)
+
+
+def _shaped(*changes):
+    """Clean 1 GHz clock with some cycles' high levels cut or low levels raised: (cycle, high, low)."""
+    time, value = square(1e9, 0.5, cycles=20)
+    for cycle, high_level, low_level in changes:
+        inside = (time >= cycle * 1e-9) & (time < (cycle + 1) * 1e-9)
+        if high_level is not None:
+            value = np.where(inside & (value > 0.6), np.minimum(value, high_level), value)
+        if low_level is not None:
+            value = np.where(inside & (value < 0.6), np.maximum(value, low_level), value)
+    return time, value
+
+
+@pytest.mark.parametrize("cycle", [3, 16])
+def test_runt_high_pulls_swing_down(cycle):
+    time, value = _shaped((cycle, 0.9, None))
+    assert cycle_swing(time, value, 1.2) == pytest.approx(75.0, abs=0.1)
+
+
+@pytest.mark.parametrize("first, second", [((0.9, 0.1), (1.05, 0.2)), ((1.05, 0.2), (0.9, 0.1))])
+def test_lowest_high_and_highest_low_in_either_order(first, second):
+    # the weakest high (0.9 V) and the highest low (0.2 V) come from different cycles
+    time, value = _shaped((4, first[0], first[1]), (12, second[0], second[1]))
+    assert cycle_swing(time, value, 1.2) == pytest.approx(100 * 0.7 / 1.2, abs=0.1)
+
+
+def test_cycle_swing_window_and_missing_input():
+    time, value = _shaped((3, 0.9, None))
+    assert cycle_swing(time, value, 1.2, start=5e-9) == pytest.approx(100.0)
+    with pytest.raises(MeasureError):
+        cycle_swing([], [], 1.2)
+    with pytest.raises(MeasureError):
+        cycle_swing(time, np.where(time > 5e-9, np.nan, value), 1.2)
+    with pytest.raises(MeasureError, match="rising edges"):
+        cycle_swing(time, np.full_like(time, 0.3), 1.2)
+    with pytest.raises(MeasureError, match="vdd"):
+        cycle_swing(time, value, float("nan"))
