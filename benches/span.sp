@@ -30,9 +30,11 @@ end
 
 * The top is read again once the rails have settled. The short runs read the clock
 * up to 9 % high at 40 ns, which only makes the bottom step look faster than it is.
+* The post reads the last 20 ns and refuses it if it still moves 0.1 % from the
+* 20 ns before, which ss_cold passes from about 230 ns.
 alterparam d = 0.8
 reset
-tran 20p 200n
+tran 20p 240n
 write span_top_settled.raw v(clk)
 rusage totcputime
 .endc

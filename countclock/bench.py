@@ -1,33 +1,52 @@
-"""Command benches that search the control: supply rejection and power.
+"""Command benches of the whole macro: supply rejection, power and duty.
 
-Run by signoff as `python3 -m countclock.bench {supply,power}` from the project
-root. Each run writes its own deck into $SIGNOFF_DIR around the corner's
-$SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST, and reads back the raw file.
+Run by signoff as `python3 -m countclock.bench {supply,power,duty}` from the
+project root. Each run writes its own decks into $SIGNOFF_DIR around the
+corner's $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST, and reads back the
+raw files.
 """
 
 import math
 import os
 import subprocess
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from countclock import post
 from countclock.measure import MeasureError, crossings
-from countclock.post import SETTLED_START, WINDOW_START, PostError, full_swing
+from countclock.post import SETTLED_WINDOW, PostError, SettleError, full_swing, settled
 from countclock.rawfile import RawFileError, read_raw
 
-STOP = 60e-9
 SEARCH_STEPS = 8
-SEARCH_TOLERANCE = 0.002
+SEARCH_TOLERANCE = 0.005
 SUPPLIES = (1.08, 1.20, 1.32)
 
-# The rails take 100 to 150 ns to settle after an operating-point start, and the
-# clock reads up to 9 % high at 40 ns (wake bench's settled run, ss_cold). The
-# search runs short, and every figure comes from a settled run read from 160 ns.
-SETTLED_STOP = 200e-9
-SETTLED_STEPS = 3
-SETTLED_TOLERANCE = 0.005
+# Every run starts from preset rails: the rails and drivers where a loaded
+# operating point of the drivers holds them, and the ring on a snapshot of its
+# own block run. From an operating point with EN high the drivers start without
+# the ring's current and the clock still falls 0.75 % per 40 ns at 120 to 200 ns
+# (ss_cold), while a preset run holds within 0.01 % from 10 ns on.
+PRESET_SETTLE = 10e-9
+
+# Block runs give the ring's and the restorer's average currents at two rail
+# differences, the loaded d lies between them, and an exponential through both
+# stands in for the blocks in the drivers' operating point. A table that ended
+# at its block points and ran straight to zero below them left the preset 0.75 %
+# fast at d = 0.73 V (ss_cold), where the loaded d fell under both points.
+RAIL_RESISTANCE = 10.0
+BLOCK_SETTLE = 2e-9
+BLOCK_WARMUP = 2
+BLOCK_CYCLES = 3
+BLOCK_SPREAD = 0.016
+
+# duty: EN rises at 1 ns with the control at the top of the range, then the
+# settings at the top of the span (0.9 GHz settled at ss_cold) and at the low
+# test setting, whose periods at ss_cold seed the block runs
+DUTY_START = 250e-9
+DUTY_SETTINGS = (("span", 0.73, 1.1e-9), ("low", 0.62, 3.3e-9))
 
 
 def signoff_environment():
@@ -61,137 +80,313 @@ def write_spiceinit(folder, root):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+class Stopped(PostError):
+    pass
+
+
+def period_average(time, value, begin, end):
+    """Mean of a sampled wave over exactly [begin, end], with the ends interpolated."""
+    inside = (time > begin) & (time < end)
+    if not begin < end or begin < time[0] or end > time[-1]:
+        raise PostError(f"no samples to average between {begin * 1e9:.3f} and {end * 1e9:.3f} ns")
+    span = np.concatenate(([begin], time[inside], [end]))
+    values = np.concatenate(([np.interp(begin, time, value)], value[inside], [np.interp(end, time, value)]))
+    return float(np.trapezoid(values, span) / (end - begin))
+
+
+@dataclass
+class Loads:
+    """Average block currents at two rail differences, and the ring's last state as shares of d."""
+
+    d: tuple
+    ring: tuple
+    supply: tuple
+    snapshot: list = field(default_factory=list)
+
+    def expression(self, kind):
+        """B-source current against v(rtop) - v(rbot): an exponential through both points, limited to 0.1 V past them."""
+        first, second = getattr(self, kind)
+        usable = all(math.isfinite(value) for value in (first, second, *self.d))
+        if not usable or min(first, second) <= 0 or abs(self.d[0] - self.d[1]) < 1e-4:
+            raise PostError(f"block {kind} currents {first:.3e} and {second:.3e} A at d = {self.d} give no load law")
+        slope = (self.d[0] - self.d[1]) / math.log(first / second) if first != second else math.inf
+        if slope <= 0:
+            raise PostError(f"block {kind} current falls from {second:.3e} to {first:.3e} A as d rises over {self.d}")
+        low, high = min(self.d) - 0.1, max(self.d) + 0.1
+        if math.isinf(slope):
+            return f"{second:.6e}"
+        return f"{second:.6e} * exp((min(max(v(rtop) - v(rbot), {low:.5f}), {high:.5f}) - {self.d[1]:.6f}) / {slope:.6f})"
+
+
 class Macro:
     """The whole macro in the shared fixture, at one corner."""
 
     def __init__(self):
         self.folder, self.header, self.netlist, self.vdd = signoff_environment()
+        try:
+            self.vmid = float(os.environ.get("SIGNOFF_VMID", "0.54"))
+        except ValueError:
+            raise PostError("SIGNOFF_VMID is not a number") from None
         self.root = Path.cwd()
         self.runs = 0
         write_spiceinit(self.folder, self.root)
 
-    def run(self, d, vdd, stop=STOP):
-        """Simulate the running macro up to stop and return its waves."""
+    def head(self, title, vdd):
+        return f"* {title}\n.include {self.header}\n.include {self.netlist}\n.include circuits/countclock.spice\n.param vdd = {vdd}\n"
+
+    def _name(self, kind):
         self.runs += 1
-        name = f"run{self.runs}"
-        deck = f"""* {name}: d = {d:.5f} V at {vdd} V
-.include {self.header}
-.include {self.netlist}
-.include circuits/countclock.spice
+        return f"{kind}{self.runs}"
+
+    def macro_deck(self, name, d, vdd, stop, extra="", saved="v(clk) i(vsupply)"):
+        return self.head(f"{name}: whole macro, d = {d:.5f} V at {vdd} V", vdd) + f"""
 .include benches/macro.spice
-.param vdd = {vdd}
 .param d = {d:.6f}
 .param testlevel = 0
+{extra}
 .option method=trap reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1
 tran 20p {stop * 1e9:g}n
-write {name}.raw v(clk) i(vsupply)
+write {name}.raw {saved}
+.endc
+.end
+"""
+
+    # preset runs
+
+    def rails(self, name, control, vdd, loads=None):
+        """Operating point of the bias and both drivers at a control, drawing the blocks' currents if given."""
+        load_lines = ""
+        if loads:
+            load_lines = f"bring rtop rbot i = {loads.expression('ring')}\nbload vdd 0 i = {loads.expression('supply')}\n"
+        deck = self.head(f"{name}: rails at a control of d = {control:.5f} V", vdd) + f"""
+vsupply vddpin 0 {{vdd}}
+rsupply vddpin vdd 0.5
+vvmid vmidpin 0 {{vmid}}
+rvmid vmidpin vmid 1k
+vvctrl vctrlpin 0 {{vmid + {control / 2:.6f}}}
+rvctrl vctrlpin vctrl 1k
+ven en 0 {{vdd}}
+xrails vdd 0 en vmid vctrl rtop rbot rtop divbot divbot countclock_rails
+{load_lines}
+.control
+set num_threads=1
+op
+write {name}.raw
 .endc
 .end
 """
         simulate(self.folder, name, deck)
-        return read_raw(self.folder / f"{name}.raw")
+        state = read_raw(self.folder / f"{name}.raw")
+        d = float(state["v(rtop)"][0] - state["v(rbot)"][0])
+        if not np.isfinite(d) or abs(d - control) > 0.1:
+            raise PostError(f"{name}: the drivers hold d = {d:.4f} V at a control of {control} V")
+        return state
 
-    def frequency(self, d, vdd, settled=False):
-        """Counter-clock frequency at d, 0 where it does not run full swing; keeps the waves and duty."""
-        stop, start = (SETTLED_STOP, SETTLED_START) if settled else (STOP, WINDOW_START)
-        self.last = self.run(d, vdd, stop)
-        self.start = start
-        running = full_swing(self.last["time"], self.last["v(clk)"], vdd, start=start)
-        self.duty = running[1] if running else None
-        return running[0] if running else 0.0
+    def blocks(self, name, high, center, vdd, period):
+        """Ring, restorer and divider on bench rails, at d = high and then BLOCK_SPREAD lower."""
+        low = high - BLOCK_SPREAD
+        for _ in range(2):
+            step_at = BLOCK_SETTLE + (BLOCK_WARMUP + BLOCK_CYCLES) * period
+            stop = step_at + (BLOCK_WARMUP + BLOCK_CYCLES) * period
+            top = f"pwl(0 {center + high / 2:.6f} {step_at * 1e9:.4f}n {center + high / 2:.6f} {step_at * 1e9 + 0.05:.4f}n {center + low / 2:.6f})"
+            bottom = f"pwl(0 {center - high / 2:.6f} {step_at * 1e9:.4f}n {center - high / 2:.6f} {step_at * 1e9 + 0.05:.4f}n {center - low / 2:.6f})"
+            deck = self.head(f"{name}: ring, restorer and divider at d = {high:.4f} V, then {low:.4f} V", vdd) + f"""
+vsupply vddpin 0 {{vdd}}
+rsupply vddpin vdd 0.5
+ven en 0 {{vdd}}
+vtop top 0 {top}
+vbot bot 0 {bottom}
+vmid mid 0 {center:.6f}
+rtop top rtop {RAIL_RESISTANCE}
+rbot bot rbot {RAIL_RESISTANCE}
+rmid mid vmid {RAIL_RESISTANCE}
+ctop rtop 0 2p
+cbot rbot 0 2p
+crail rtop rbot 0.5p
+
+* blocks, loaded as in the macro
+xring rtop rbot vmid 0 p1 p2 p3 p4 p5 p6 p7 ring
+xrest vdd 0 en p1 p2 p3 p4 p5 p6 p7 clk ckdiv restorer
+cclk clk 0 50f
+xwckdiv ckdiv 0 cparasitic c=5f
+xdiv1 vdd 0 ckdiv clk2 tspc_div2
+xdiv2 vdd 0 clk2 clk4 tspc_div2
+xdiv3 vdd 0 clk4 clk8 tspc_div2
+xwclk8 clk8 0 cparasitic c=10f
+
+* one odd node kicks the ring
+.ic v(p1)={center + high / 2:.6f} v(p2)={center - high / 2:.6f} v(p3)={center + high / 2:.6f} v(p4)={center - high / 2:.6f}
+
+.option method=trap reltol=1e-4 rshunt=1e10
+.control
+set num_threads=1
+save v(rtop) v(rbot) i(vtop) i(vsupply) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)
+tran 20p {stop * 1e9:.6g}n uic
+write {name}.raw
+.endc
+.end
+"""
+            simulate(self.folder, name, deck)
+            waves = read_raw(self.folder / f"{name}.raw")
+            time = waves["time"]
+            middle = (waves["v(rtop)"] + waves["v(rbot)"]) / 2
+            taps, _ = crossings(time, waves["v(p1)"] - middle, 0.0, 0.1 * low)
+            windows = [(step_at - BLOCK_CYCLES * period, step_at), (stop - BLOCK_CYCLES * period, stop)]
+            edges = [taps[(taps >= begin) & (taps <= end)] for begin, end in windows]
+            if all(len(chosen) >= 3 for chosen in edges):
+                break
+            if len(taps) < 3:
+                raise Stopped(f"{name}: the ring does not oscillate at d = {high:.3f} V")
+            period = 2 * float(np.max(np.diff(taps)))
+        else:
+            raise PostError(f"{name}: fewer than two ring periods in a window twice")
+
+        def average(value, chosen):
+            return period_average(time, value, chosen[0], chosen[-1])
+
+        span = waves["v(rtop)"][-1] - waves["v(rbot)"][-1]
+        return Loads(
+            d=tuple(average(waves["v(rtop)"] - waves["v(rbot)"], chosen) for chosen in edges),
+            ring=tuple(-average(waves["i(vtop)"], chosen) for chosen in edges),
+            supply=tuple(-average(waves["i(vsupply)"], chosen) for chosen in edges),
+            snapshot=[float((waves[f"v(p{k})"][-1] - waves["v(rbot)"][-1]) / span) for k in range(1, 8)],
+        )
+
+    def preset_run(self, control, vdd, period, name=None, saved="v(clk) i(vsupply)"):
+        """Run the macro from preset rails for PRESET_SETTLE and two settled windows, and return its waves."""
+        from countclock.model import initial_conditions
+
+        name = name or self._name("settled")
+        idle = self.rails(f"{name}_idle", control, vdd)
+        center = float(idle["v(vmid)"][0])
+        held = float(idle["v(rtop)"][0] - idle["v(rbot)"][0])
+
+        # The load pulls d a few mV under its idle value, and the bench rails drop
+        # 20 ohm times the ring current, so the upper block point starts 2 mV above
+        # idle to keep the loaded d between the two.
+        loads = self.blocks(f"{name}_blocks", held + 0.002, center, vdd, period)
+        state = self.rails(f"{name}_loaded", control, vdd, loads)
+        (self.folder / f"{name}.ic").write_text(initial_conditions(state, loads.snapshot))
+        stop = PRESET_SETTLE + 2 * SETTLED_WINDOW
+        simulate(self.folder, name, self.macro_deck(name, control, vdd, stop, f".include {name}.ic", saved))
+        self.last = read_raw(self.folder / f"{name}.raw")
+        return self.last
+
+    def settled(self, control, vdd, period):
+        """Settled frequency and duty at a control, None where the clock does not run full swing.
+
+        A frequency that still drifts raises SettleError.
+        """
+        try:
+            waves = self.preset_run(control, vdd, period)
+        except Stopped:
+            return None
+        time, clk = waves["time"], waves["v(clk)"]
+        if full_swing(time, clk, vdd, start=time[-1] - 2 * SETTLED_WINDOW) is None:
+            return None
+        return settled(time, clk, vdd, f"the run at d = {control:.4f} V and {vdd} V")
 
 
 def find_control(macro, target, vdd):
-    """Secant search on log frequency for the d that gives target, bounded by SEARCH_STEPS."""
+    """Secant search on log settled frequency for the d that gives target; returns d and its reading."""
     points = []
+
+    def measure(d):
+        # the block runs take their period from the nearest running point
+        running = [point for point in points if point[1] > 0]
+        nearest = min(running, key=lambda point: abs(point[0] - d))[1] if running else target
+        reading = macro.settled(d, vdd, 1.0 / nearest)
+        points.append((d, reading["frequency"] if reading else 0.0, reading))
+
     for d in (0.8, 0.7):
-        points.append((d, macro.frequency(d, vdd)))
+        measure(d)
     for _ in range(SEARCH_STEPS):
-        (d0, f0), (d1, f1) = points[-2], points[-1]
+        d1, f1, reading = points[-1]
         if f1 > 0 and abs(f1 / target - 1) < SEARCH_TOLERANCE:
-            return settle_control(macro, target, vdd, d1, _slope(points))
-        if f0 <= 0 or f1 <= 0:
-            # the clock stopped: step back up towards the last running point
-            running = [point for point in points if point[1] > 0]
-            if not running:
-                raise PostError("the clock does not run at d = 0.7 or 0.8 V")
-            d_next = (max(running)[0] + min(d0, d1)) / 2 if f1 <= 0 else d1 + 0.05
-        elif f0 == f1:
-            raise PostError(f"frequency does not move between d = {d0} and {d1} V")
+            return d1, reading
+        running = [point for point in points if point[1] > 0]
+        if len(running) < (1 if f1 <= 0 else 2):
+            raise PostError("the clock does not run at d = 0.7 or 0.8 V")
+        if f1 <= 0:
+            # the clock stopped: halve the way back to the lowest running point
+            d_next = (d1 + min(point[0] for point in running)) / 2
         else:
+            (d0, f0, _), (d1, f1, _) = running[-2:]
+            if f0 == f1 or d0 == d1:
+                raise PostError(f"frequency does not move between d = {d0} and {d1} V")
             slope = (math.log(f1) - math.log(f0)) / (d1 - d0)
             d_next = d1 + (math.log(target) - math.log(f1)) / slope
-        d_next = min(max(d_next, 0.05), 0.8)
-        points.append((d_next, macro.frequency(d_next, vdd)))
-    d1, f1 = points[-1]
+        measure(min(max(d_next, 0.05), 0.8))
+    d1, f1, reading = points[-1]
     if f1 > 0 and abs(f1 / target - 1) < SEARCH_TOLERANCE:
-        return settle_control(macro, target, vdd, d1, _slope(points))
-    raise PostError(f"no d within {SEARCH_STEPS} steps gives {target / 1e9} GHz; last {points[-1]}")
+        return d1, reading
+    raise PostError(f"no d within {SEARCH_STEPS} steps gives {target / 1e9} GHz; last d = {d1:.4f} V, {f1 / 1e9:.4f} GHz")
 
 
-def _slope(points):
-    """d ln f / dd from the last two running points of the search."""
-    running = [point for point in points if point[1] > 0]
-    (d0, f0), (d1, f1) = running[-2], running[-1]
-    if d0 == d1 or f0 == f1:
-        raise PostError(f"no slope between the search points {running[-2]} and {running[-1]}")
-    return (math.log(f1) - math.log(f0)) / (d1 - d0)
+def _record(figures, tag, reading):
+    figures[f"f_{tag}_ghz"] = reading["frequency"] / 1e9
+    figures[f"duty_{tag}_pct"] = reading["duty"]
+    figures[f"drift_{tag}_pct"] = reading["drift_pct"]
 
 
-def settle_control(macro, target, vdd, d, slope):
-    """Correct d with settled runs until the settled frequency is within SETTLED_TOLERANCE."""
-    for _ in range(SETTLED_STEPS):
-        f = macro.frequency(d, vdd, settled=True)
-        if f <= 0:
-            raise PostError(f"the clock does not run settled at d = {d:.4f} V")
-        if abs(f / target - 1) < SETTLED_TOLERANCE:
-            return d, f
-        d = min(max(d + (math.log(target) - math.log(f)) / slope, 0.05), 0.8)
-    raise PostError(f"no settled run within {SETTLED_STEPS} steps gives {target / 1e9} GHz; last d = {d:.4f} V, {f / 1e9:.4f} GHz")
-
-
-def supply(macro):
-    # the search ends on a settled run at the corner's own supply, which is kept
+def supply(macro, figures):
+    # the search ends on a run at the corner's own supply, which is kept
     d, at_corner = find_control(macro, 0.75e9, macro.vdd)
-    corner_duty = macro.duty
-    figures = {"d_v": d}
-    measured = []
-    duties = []
+    figures["d_v"] = d
+    readings = []
     for vdd in SUPPLIES:
-        if abs(vdd - macro.vdd) < 1e-9:
-            f, duty = at_corner, corner_duty
-        else:
-            f = macro.frequency(d, vdd, settled=True)
-            duty = macro.duty
-        if f <= 0:
-            raise PostError(f"the clock does not run at {vdd} V")
         tag = f"{vdd:.2f}".replace(".", "p")
-        figures[f"f_{tag}_ghz"] = f / 1e9
-        figures[f"duty_{tag}_pct"] = duty
-        measured.append(f)
-        duties.append(duty)
-    figures["duty_min_pct"] = min(duties)
-    figures["duty_max_pct"] = max(duties)
-    figures["shift_pct"] = 100 * (max(measured) - min(measured)) / at_corner
-    return figures
+        if abs(vdd - macro.vdd) < 1e-9:
+            reading = at_corner
+        else:
+            try:
+                reading = macro.settled(d, vdd, 1.0 / at_corner["frequency"])
+            except SettleError as error:
+                _record(figures, tag, error.reading)
+                raise
+        _record(figures, tag, reading)
+        readings.append(reading)
+    measured = [reading["frequency"] for reading in readings]
+    figures["duty_min_pct"] = min(reading["duty"] for reading in readings)
+    figures["duty_max_pct"] = max(reading["duty"] for reading in readings)
+    figures["drift_pct"] = max(reading["drift_pct"] for reading in readings)
+    figures["shift_pct"] = 100 * (max(measured) - min(measured)) / at_corner["frequency"]
 
 
-def power(macro):
-    # the search runs with the test output off, so its last settled run is the power run
-    d, _ = find_control(macro, 1.0e9, macro.vdd)
+def power(macro, figures):
+    # the search runs with the test output off, so its last run is the power run
+    d, reading = find_control(macro, 1.0e9, macro.vdd)
     waves = macro.last
     time, clk, current = waves["time"], waves["v(clk)"], waves["i(vsupply)"]
-    rises, _ = crossings(time, clk, macro.vdd / 2, 0.4 * macro.vdd, macro.start)
+    rises, _ = crossings(time, clk, macro.vdd / 2, 0.4 * macro.vdd, time[-1] - SETTLED_WINDOW)
     if len(rises) < 5:
         raise PostError("the clock does not run in the power run")
     keep = (time >= rises[0]) & (time <= rises[-1])
     average = np.trapezoid(current[keep], time[keep]) / (rises[-1] - rises[0])
-    return {"d_v": d, "f_ghz": (len(rises) - 1) / (rises[-1] - rises[0]) / 1e9, "total_mw": -1e3 * average * macro.vdd}
+    figures.update(
+        {
+            "d_v": d,
+            "f_ghz": (len(rises) - 1) / (rises[-1] - rises[0]) / 1e9,
+            "drift_pct": reading["drift_pct"],
+            "total_mw": -1e3 * average * macro.vdd,
+        }
+    )
 
 
-BENCHES = {"supply": supply, "power": power}
+def duty(macro, figures):
+    # start-up from EN low, with the control at the top of the range
+    name = "duty_start"
+    simulate(macro.folder, name, macro.macro_deck(name, post.SPAN_TOP, macro.vdd, DUTY_START, ".param enstart = 0", "v(clk)"))
+
+    # the two settings from preset rails; the post reads them and holds the duty still
+    for setting, control, period in DUTY_SETTINGS:
+        macro.preset_run(control, macro.vdd, period, f"duty_{setting}", "v(clk)")
+    figures.update(post.duty(macro.folder, macro.vdd))
+
+
+BENCHES = {"supply": supply, "power": power, "duty": duty}
 
 
 def main(argv=None):
@@ -199,13 +394,17 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m countclock.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
+    figures = {}
+    failure = None
     try:
-        figures = BENCHES[argv[0]](Macro())
-    except (PostError, RawFileError, MeasureError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+        BENCHES[argv[0]](Macro(), figures)
+    except (PostError, RawFileError, MeasureError, subprocess.TimeoutExpired, OSError) as error:
+        failure = error
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if failure is not None:
+        print(f"error: {failure}", file=sys.stderr)
+        return 1
     return 0
 
 
