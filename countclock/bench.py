@@ -239,7 +239,7 @@ write {name}.raw
                 break
             if len(taps) < 3:
                 raise Stopped(f"{name}: the ring does not oscillate at d = {high:.3f} V")
-            period = 2 * float(np.max(np.diff(taps)))
+            period = 1.2 * float(np.max(np.diff(taps)))
         else:
             raise PostError(f"{name}: fewer than two ring periods in a window twice")
 
