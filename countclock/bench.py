@@ -44,9 +44,10 @@ BLOCK_SPREAD = 0.016
 
 # duty: EN rises at 1 ns with the control at the top of the range, then the
 # settings at the top of the span (0.9 GHz settled at ss_cold) and at the low
-# test setting, whose periods at ss_cold seed the block runs
+# test setting (0.29 to 0.31 GHz), whose periods at ss_cold, a little long,
+# seed the block runs
 DUTY_START = 250e-9
-DUTY_SETTINGS = (("span", 0.73, 1.1e-9), ("low", 0.62, 3.3e-9))
+DUTY_SETTINGS = (("span", 0.73, 1.15e-9), ("low", 0.62, 3.6e-9))
 
 
 def signoff_environment():
@@ -239,7 +240,7 @@ write {name}.raw
                 break
             if len(taps) < 3:
                 raise Stopped(f"{name}: the ring does not oscillate at d = {high:.3f} V")
-            period = 1.2 * float(np.max(np.diff(taps)))
+            period = 1.2 * float(np.median(np.diff(taps)))
         else:
             raise PostError(f"{name}: fewer than two ring periods in a window twice")
 
