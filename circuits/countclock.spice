@@ -35,10 +35,12 @@ xwenb ENB VSS cparasitic c=5f
 
 .subckt countclock VDD VSS EN TEST VMID VCTRL CLK TOUT CLK8
 
+* The rails come first: the duty, supply and power benches preset them from a run of the
+* rails alone, which draws the same mismatch only while they lead the netlist.
+xrails VDD VSS ENR VMID VCTRL RTOP RBOT RTOP DIVBOT DIVBOT countclock_rails
+
 * enable, filtered at the pin; ENF for the clock gates, the later ENR for all else
 xen VDD VSS EN ENF ENR ENRB enable
-
-xrails VDD VSS ENR VMID VCTRL RTOP RBOT RTOP DIVBOT DIVBOT countclock_rails
 
 * ring and restorer
 xring RTOP RBOT VMID VSS P1 P2 P3 P4 P5 P6 P7 ring
