@@ -391,14 +391,19 @@ Divider capacitor balanced against the wrong gate load
   ratio check of DIV at every corner set the capacitor to VSS at 0.1 pF
   (0.92 to 1.06 of the DC ratio up to 100 MHz, 58.9 degrees).
 
-Stability bench drops the pair's gate from DIV (open)
-  The stability bench breaks the bottom loop between DIV and the pair gate,
-  so in its AC run DIV loses the gate's load. With the smaller pair the gate
-  is most of that node's capacitance, and the bench reads the bottom margin
-  about 6 degrees high at ff_hot (65.3 degrees against 58.9 from a
-  closed-loop double-injection check, rails alone, schematic, d = 0). The row
-  holds on the lower figure too. The break needs a replica of the gate load
-  on DIV, or a double-injection measurement; it is on the open list.
+Stability bench drops the pair's gate from DIV (fixed)
+  The stability bench broke each loop at its OTA input, which took the pair
+  gate's load off DIV (bottom loop) and off RTOP (top loop). With the smaller
+  bottom pair the gate is most of DIV's capacitance, and the bench read the
+  bottom margin about 6.5 degrees high at ff_hot (65.3 degrees against 58.9
+  from a closed-loop check) and the top about 2.6 degrees high. The bench now
+  keeps both loops closed and reads each by Middlebrook's double injection at
+  the OTA input: 58.9 degrees for both loops at ff_hot (stability bench,
+  drivers schematic, core extracted). A rails-alone check that injects on the
+  other side of the break, combined also by Tian's formula, agrees within
+  0.03 degrees at ff_hot and ss_cold for d = 0 and 0.8 V. In the first cut of
+  the new bench a node named VMID took over the vmid parameter in the ring's
+  period measures, so they failed; the loop's nodes were renamed.
 
 Model bench load table turned down past its runs
   The model bench draws the ring's and restorer's measured currents in its
@@ -426,3 +431,43 @@ Model fit readings
     control, came out above d at the 0.62 V test setting at ss_cold and the
     model's clock stopped there. The span steps are read at the d the drivers
     hold.
+
+Duty low setting read while the clock still slowed
+  The duty bench started both settings from an operating point, which holds
+  the drivers without the ring's current, and read them from 40 ns. The loops
+  take that current up with a constant of about 45 ns, so at d = 0.62 V the
+  clock fell from 0.328 to 0.307 GHz over the run and its duty climbed 0.4
+  points (ss_cold, worst sample). A step of d in the middle of a run was
+  worse: 0.8 to 0.73 V still read 6 % high 100 ns later. The duty, supply and
+  power benches now start each setting from preset rails: a short block run
+  gives the ring's and restorer's currents at two d 16 mV apart, an operating
+  point of the rails alone draws them, and the macro starts from that state.
+  Each reading is refused unless its last two 20 ns windows agree within
+  0.1 point of duty (duty) or 0.1 % of frequency (supply, power). The span's
+  settled top runs to 240 ns under the same frequency guard.
+
+Preset rails started fast
+  The first preset started the clock up to 2 % fast. The block currents were
+  integrated over the samples but divided by the span between edges, so they
+  read up to 1.3 % low and the rails jumped about 2 mV at the start. They are
+  now averaged over whole periods. A later cut, which looked the loaded d up
+  in the model bench's current table, read 0.75 % fast at d = 0.73 V, because
+  the loaded d fell below both block points, where the table runs straight to
+  zero. The two block points now bracket the loaded d and are joined by an
+  exponential.
+
+Swing read from the highest and lowest sample
+  The swing rows took the highest minus the lowest sample of the window, so
+  overshoot past the rails counted as swing (104.6 % at ss_cold, core_ring).
+  The swing is now read per cycle, as the lowest high level less the highest
+  low level, each clipped to the rails; the function bench at ss_cold reads
+  100 % where the old reading gave 104.05 %.
+
+Self-test count held to a tolerance
+  selftest_count held COUNT within one count of the CLK8 frequency times the
+  window, 101.005 at tt, so a counter that read one too many passed. The
+  selftest post now counts the CLK8 rises that the counter can see, those
+  after the REFCLK edge that opens the window up to the one that closes it,
+  from the raw file, and the row holds COUNT less that number at 0. The RTL
+  testbench compares every case with the exact number of rises in the same
+  way.
