@@ -30,17 +30,14 @@ meas tran ck_first when v(ck)=vhalf rise=1 td=4n
 meas tran ck_last when v(ck)=vhalf rise=17 td=4n
 meas tran q_first when v(q)=vhalf rise=1 td=4n
 meas tran q_last when v(q)=vhalf rise=9 td=4n
-meas tran q_hi max v(q) from=4n to=12n
-meas tran q_lo min v(q) from=4n to=12n
 
 let fin_ghz = 16/(ck_last - ck_first)/1e9
 let fout_ghz = 8/(q_last - q_first)/1e9
 let ratio = fin_ghz/fout_ghz
-let q_swing_pct = 100*(q_hi - q_lo)/vsup
 echo "fin_ghz = $&fin_ghz"
 echo "fout_ghz = $&fout_ghz"
 echo "ratio = $&ratio"
-echo "q_swing_pct = $&q_swing_pct"
+write core_divider.raw v(q) v(vdd)
 .endc
 
 .end

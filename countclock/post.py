@@ -47,6 +47,9 @@ SELFTEST_CYCLES = 50
 SELFTEST_THRESHOLD = 0.6
 SELFTEST_COUNT = tuple(f"v(count{bit})" for bit in range(8, -1, -1))
 
+# the drawn blocks' benches are read from 4 ns on, after their start-up
+CORE_START = 4e-9
+
 # A clock runs when it crosses 10 % and 90 % of VDD this often in the window.
 # Runs that start from an operating point are measured from 40 ns on, once the
 # rails have taken up the ring's current, though they still read a few percent high.
@@ -381,7 +384,23 @@ def selftest(folder, vdd):
     }
 
 
-BENCHES = {"span": span, "duty": duty, "wake": wake, "function": function, "selftest": selftest}
+def _core_swing(folder, name, signal):
+    """Per-cycle swing of a drawn block's output, against the bench's own supply node."""
+    waves = read_raw(Path(folder) / f"{name}.raw")
+    for wanted in (signal, "v(vdd)"):
+        if wanted not in waves:
+            raise PostError(f"{name}.raw has no {wanted}")
+    time = waves["time"]
+    chosen = time >= CORE_START
+    supply = float(np.mean(waves["v(vdd)"][chosen]))
+    return cycle_swing(time, waves[signal], supply, start=CORE_START)
+
+
+def core_divider(folder, vdd):
+    return {"q_swing_pct": _core_swing(folder, "core_divider", "v(q)")}
+
+
+BENCHES = {"core_divider": core_divider, "span": span, "duty": duty, "wake": wake, "function": function, "selftest": selftest}
 
 
 def _print(figures):

@@ -113,3 +113,16 @@ def test_enable_run_sees_an_early_edge_and_a_cut_pulse(tmp_path):
 def test_enable_run_missing_fails(tmp_path):
     with pytest.raises(Exception):
         enable_edges(tmp_path, VDD)
+
+
+def test_core_divider_swing_per_cycle(tmp_path):
+    from countclock.post import core_divider
+
+    time, q = clock(12e-9, 1.6e9, VDD, overshoot=0.04)
+    write_raw(tmp_path / "core_divider.raw", {"time": time, "v(q)": q, "v(vdd)": np.full_like(time, VDD)})
+    assert core_divider(tmp_path, VDD)["q_swing_pct"] == pytest.approx(100.0)
+    write_raw(tmp_path / "core_divider.raw", {"time": time, "v(q)": 0.9 * q, "v(vdd)": np.full_like(time, VDD)})
+    assert core_divider(tmp_path, VDD)["q_swing_pct"] < 95
+    write_raw(tmp_path / "core_divider.raw", {"time": time, "v(q)": q})
+    with pytest.raises(PostError):
+        core_divider(tmp_path, VDD)
