@@ -212,9 +212,9 @@ xring rtop rbot vmid 0 p1 p2 p3 p4 p5 p6 p7 ring
 xrest vdd 0 en p1 p2 p3 p4 p5 p6 p7 clk ckdiv restorer
 cclk clk 0 50f
 xwckdiv ckdiv 0 cparasitic c=5f
-xdiv1 vdd 0 ckdiv clk2 tspc_div2
-xdiv2 vdd 0 clk2 clk4 tspc_div2
-xdiv3 vdd 0 clk4 clk8 tspc_div2
+xdiv1 vdd 0 en ckdiv clk2 tspc_div2
+xdiv2 vdd 0 en clk2 clk4 tspc_div2
+xdiv3 vdd 0 en clk4 clk8 tspc_div2
 xwclk8 clk8 0 cparasitic c=10f
 
 * one odd node kicks the ring
