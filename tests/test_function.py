@@ -126,3 +126,16 @@ def test_core_divider_swing_per_cycle(tmp_path):
     write_raw(tmp_path / "core_divider.raw", {"time": time, "v(q)": q})
     with pytest.raises(PostError):
         core_divider(tmp_path, VDD)
+
+
+def test_divide_ratio_when_tout_rises_with_a_clk_edge(tmp_path):
+    _runs(tmp_path)
+    # TOUT rises 1 ps after every eighth CLK rise, the case where a count of
+    # the rises between TOUT rises loses one at an end
+    time, clk = clock(80e-9, 1e9, VDD)
+    rises = np.arange(0.5e-9, 80e-9, 1e-9) - 20e-12
+    tout = np.zeros_like(time)
+    for first in rises[::8]:
+        tout = np.where((time >= first + 1e-12) & (time < first + 4e-9 + 1e-12), VDD, tout)
+    write_raw(tmp_path / "function_test.raw", {"time": time, "v(clk)": clk, "v(tout)": tout})
+    assert function(tmp_path, VDD)["divide_ratio"] == 8
