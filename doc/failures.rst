@@ -471,3 +471,12 @@ Self-test count held to a tolerance
   from the raw file, and the row holds COUNT less that number at 0. The RTL
   testbench compares every case with the exact number of rises in the same
   way.
+
+Divide ratio one count short
+  The function bench counted CLK rises between the first and last TOUT rise
+  and divided by the TOUT periods. TOUT rises a fixed delay after a CLK rise,
+  and once the divider stages gained their reset device that delay sat near a
+  whole CLK period at ss_cold, so one end of the count dropped a rise and the
+  ratio read 7.833 (function bench, ss_cold, d = 0.8 V) while every TOUT
+  period held eight CLK periods. Both ends of the count now move back by half
+  a CLK period; the same run reads 8.
