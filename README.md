@@ -55,19 +55,21 @@ The drawn core signs off on its own configuration (`signoff run signoff/core.tom
 
 ## Use
 
-Set up and run the main job, the whole circuit at the typical corner (prints the counter-clock frequency, duty and divide ratio at the top of the control range, then the supply power at 1.0 GHz):
+`make setup` makes a virtual environment in build/venv from any python3 of 3.11 or later (Debian's needs its python3-venv package) and installs requirements.txt into it; every Python of the project, the benches that signoff starts included, then runs from there.
+
+Set up and run the main job, the whole circuit at the typical corner (prints the counter-clock frequency, duty and divide ratio at the top of the control range, the enable figures, then the supply power at 1.0 GHz):
 
 ```
 make setup typical
 ```
 
-Run the tests (pytest on the measurement package, then the drawn core's GDS, then the whole sign-off of both configurations):
+Run the tests (pytest on the measurement package, then the drawn core's GDS, then the whole sign-off of the three configurations, side by side):
 
 ```
 make test
 ```
 
-`make test` needs `signoff`, the project's sign-off command, on the PATH, with ngspice, KLayout, Magic and netgen and the IHP SG13G2 kit under `PDK_ROOT`. Its last line for each configuration is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on the open list in `signoff/pending`. `signoff/islcountclock.toml` judges the specification's rows on the whole macro with the drawn core extracted; `signoff/core.toml` checks DRC and LVS of the drawn core and one row on each drawn block alone.
+`make test` needs `signoff`, the project's sign-off command, on the PATH, with ngspice, KLayout, Magic and netgen and the IHP SG13G2 kit under `PDK_ROOT`. Its last line for each configuration is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on the open list in `signoff/pending`. `signoff/islcountclock.toml` judges the specification's rows on the whole macro with the drawn core extracted; `signoff/selftest.toml` runs the self-test counter in the loop on the same macro at tt, in a configuration of its own because its 1 us window makes it the longest run and it must start first; `signoff/core.toml` checks DRC and LVS of the drawn core and its rows on each drawn block alone. Each configuration's log is kept in build/logs and printed in turn, so each ends on its own verdict.
 
 Benches kept outside CI, each in its own run folder under build/runs:
 
