@@ -470,3 +470,91 @@ Rising edges pass in 0.15 to 0.33 ns. ENR stays above 99.9 % of VDD at every one
 of these corners for a single 2 ns low, for a 2 ns low 3 ns after EN rose from a
 100 ns low, and for a 5 ns low, 2 ns high and 2 ns low in a row. The block draws
 under 0.1 uA when idle.
+
+Repairs after the review of the drawn core
+-------------------------------------------
+
+The review of the landing with every row met asked for thirteen repairs. This
+table gives each one's state and the run that shows it. Work-tree runs are
+single benches through ``signoff sim`` at one corner, with the drawn core
+extracted and the bias, drivers and enable filter as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 40 24
+
+   * - Repair
+     - State
+     - What was done
+     - Covering run
+   * - Restorer full swing at fs_hot, sf_hot and ff at 1.08 V, with those
+       corners in the core configuration
+     - open
+     - not built in this round; the cases stand on the open list
+       (crossing_fs_sf_hot, crossing_ff_hot_low)
+     - none yet
+   * - Duty centred near 50 % with a smaller spread, held by two 3-sigma rows
+     - open
+     - the duty bench now reads settled duty from preset rails (below), and
+       its top setting moved to d = 0.745 V, which reads 0.99 to 1.01 GHz
+       settled at ss_cold; the restorer is not resized yet and the two rows
+       wait for it (open list, duty_3sigma)
+     - duty bench, ss_cold, two samples
+   * - CLK's first rise from the ring, and no cut high phase at EN falling
+     - open
+     - the enable filter and its late copy ENR are built and the plan's
+       review is above; the restorer's clock gates are not
+     - function bench figures first_edges and last_pulse_pct, printed
+   * - Standby current with EN low
+     - part
+     - every TSPC stage is reset while ENR is low, so its qb no longer
+       floats; the restorer's parking is not built
+     - function bench figure standby_ua, printed (open list)
+   * - A short EN-low glitch restarts the macro
+     - fixed
+     - the enable filter at the pin (above); a 2 ns EN-low pulse leaves every
+       block after the pin untouched
+     - function_en_glitch at every corner
+   * - Duty low setting read while the clock still slows
+     - fixed
+     - duty settings start from preset rails and are refused unless their
+       duty holds within 0.1 point between the last two windows
+     - duty bench, ss_cold, two samples: at most 0.011 point of drift
+   * - Settled supply, power and span_top runs still drift
+     - fixed
+     - preset rails for supply and power, 240 ns for the span's top, each
+       with a 0.1 % guard between its last two windows
+     - supply bench at every corner (largest drift 0.013 %), power at tt,
+       span at ss_cold and ss_hot
+   * - Swing rows count overshoot
+     - fixed
+     - swing per cycle, clipped to the rails, for function_swing,
+       function_high_supply and core_divider_swing; core_ring_swing still
+       reads its deck's extremes, because that deck is rebuilt with the
+       restorer
+     - function bench at ss_cold (100 % against 104.05 % before)
+   * - selftest_count passes a one-count over-count
+     - fixed
+     - COUNT is held to exactly the CLK8 rises in the synchronised window,
+       in the selftest post and in the RTL testbench
+     - selftest at tt: COUNT 101 against 101 rises; logic bench
+   * - Stability bench's bottom break
+     - fixed
+     - both loops closed, read by double injection
+     - stability rows at every corner (58.9 degrees for both loops at
+       ff_hot)
+   * - CI's longest run starts last; CI under 30 minutes
+     - fixed, times in doc/runtimes.rst
+     - the counter-in-the-loop run has its own configuration, started
+       beside the other two
+     - the clean-clone CI run
+   * - CI's pip fails on a system Python
+     - fixed
+     - build/venv from any python3 of 3.11 or later; .ci/run installs
+       python3-venv where venv cannot be made
+     - the clean-clone CI run with Debian's python3 first on the PATH
+   * - No reasons beside the ring's sizes
+     - fixed
+     - reasons for the widths, the length and the second inverter's tap
+     - circuits/ring.spice; the edge balance from the ring on stiff rails
+       at ss_cold
