@@ -41,15 +41,12 @@ meas tran clk_f1 when v(clk)=vhalf fall=1 td=clk_r1
 meas tran clk_r2 when v(clk)=vhalf rise=2 td=4n
 meas tran clk_f2 when v(clk)=vhalf fall=1 td=clk_r2
 meas tran clk_r3 when v(clk)=vhalf rise=3 td=4n
-meas tran clk_hi max v(clk) from=4n to=10n
-meas tran clk_lo min v(clk) from=4n to=10n
 
 let f_clk_ghz = 2e-9/(clk_r3 - clk_r1)
 let duty_pct = 100*((clk_f1 - clk_r1) + (clk_f2 - clk_r2))/(clk_r3 - clk_r1)
-let clk_swing_pct = 100*(clk_hi - clk_lo)/vsup
 echo "f_clk_ghz = $&f_clk_ghz"
 echo "duty_pct = $&duty_pct"
-echo "clk_swing_pct = $&clk_swing_pct"
+write core_ring.raw v(clk) v(vdd)
 .endc
 
 .end

@@ -402,11 +402,15 @@ def _core_swing(folder, name, signal):
     return cycle_swing(time, waves[signal], supply, start=CORE_START)
 
 
+def core_ring(folder, vdd):
+    return {"clk_swing_pct": _core_swing(folder, "core_ring", "v(clk)")}
+
+
 def core_divider(folder, vdd):
     return {"q_swing_pct": _core_swing(folder, "core_divider", "v(q)")}
 
 
-BENCHES = {"core_divider": core_divider, "span": span, "duty": duty, "wake": wake, "function": function, "selftest": selftest}
+BENCHES = {"core_ring": core_ring, "core_divider": core_divider, "span": span, "duty": duty, "wake": wake, "function": function, "selftest": selftest}
 
 
 def _print(figures):

@@ -529,10 +529,9 @@ extracted and the bias, drivers and enable filter as schematics.
    * - Swing rows count overshoot
      - fixed
      - swing per cycle, clipped to the rails, for function_swing,
-       function_high_supply and core_divider_swing; core_ring_swing still
-       reads its deck's extremes, because that deck is rebuilt with the
-       restorer
-     - function bench at ss_cold (100 % against 104.05 % before)
+       function_high_supply, core_ring_swing and core_divider_swing
+     - function bench at ss_cold (100 % against 104.05 % before); core_ring
+       at the four corners and core_divider at ff_hot, 100 %
    * - selftest_count passes a one-count over-count
      - fixed
      - COUNT is held to exactly the CLK8 rises in the synchronised window,
