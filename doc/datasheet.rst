@@ -29,13 +29,53 @@ narrow and moves with the corner: 0.5 to 1.0 GHz runs from about d = 0.65 to
 run, extracted core, steps read from 40 ns). Above the span the clock keeps
 running up to d = 0.8 V, the top of the control range, at every corner.
 
-While EN is low the bias and both drivers are off, a CMOS switch shorts RTOP
+EN is filtered once at the pin. The enable block passes a rising EN at once
+and a falling EN only once it has stayed low for T1, as ENF, which gates CLK
+and the divider's clock, and T2 later as ENR, which switches everything else.
+So a short low glitch on EN leaves the macro running, and when EN falls the
+clock stops before the rails do. Each rising EN empties both delays, so a
+glitch that follows soon after another EN edge is filtered as fully.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Enable filter (schematic, filter alone, EN through 100 ohm)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - sf, 1.32 V, 85 C
+   * - T1, EN falling to ENF falling
+     - 6.33 ns
+     - 11.07 ns
+     - 8.32 ns
+     - 3.71 ns
+     - 4.05 ns
+   * - T1 + T2, EN falling to ENR falling
+     - 11.92 ns
+     - 19.95 ns
+     - 15.23 ns
+     - 7.09 ns
+     - 7.28 ns
+
+An EN-low pulse shorter than T1 (3.7 ns at the fastest corner) reaches
+neither output. A longer one is a disable. CLK keeps running for T1 after EN
+falls, so up to about 11 more cycles at ss_cold, and the counters must not
+take the last few CLK cycles after EN falls as part of a conversion.
+
+While ENR is low the bias and both drivers are off, a CMOS switch shorts RTOP
 to RBOT so the ring stops at once, a second one holds the rails on VMID so
 that the drivers start from d = 0, the top pass gate is held one threshold
-under VDD by a replica so that it conducts as soon as the loop starts, and
-CLK is held low. When EN falls, a capacitor charged to VDD is dumped onto the
-top pass gate, which turns the pass device off within about 5 ns. TEST high
-routes CLK/8 to TOUT; TEST low holds TOUT low.
+under VDD by a replica so that it conducts as soon as the loop starts, every
+divider stage is reset (Q low), and CLK is held low. When ENR falls, a
+capacitor charged to VDD is dumped onto the top pass gate, which turns the
+pass device off within about 5 ns. TEST high routes CLK/8 to TOUT; TEST low
+holds TOUT low.
+
+The restorer still gates CLK with ENF through a plain NAND gate, not a clock
+gate, so the high phase in progress when ENF falls can be cut short, and its
+latch decides whether CLK rises as EN rises, before the ring runs. Both are
+open (Not yet met).
 
 Pins
 ----
@@ -494,7 +534,11 @@ from 4kTR). Figures at tt, 1.2 V, schematic ring stage and drivers:
 
 The rails set the accumulated jitter, mostly through their noise below 1 MHz,
 which stays nearly constant over one ramp and acts as a gain error of that
-ramp. The sense and reference dividers' thermal noise is its main source.
+ramp. A breakdown of d's noise by device at 100 kHz (.noise of the rails
+alone, tt, d = 0.62 V, from the review of the drawn core) puts 45 % of its
+power in the top OTA's mirror load, 25 % in the bottom OTA's input pair and
+18 % in the dividers, so the amplifiers, not the dividers, are its main
+source.
 
 Drawn core
 ----------
@@ -562,9 +606,15 @@ Blocks
      - tap P1 against taps P7 and P2 (1.2 um input), current-limited
        cross-coupled loads, interpolating outputs, gated drivers to CLK and to
        the divider
+   * - Enable filter
+     - circuits/enable.spice
+     - two rhigh and MIM delays of about 4 ns each at tt, emptied by every
+       rising EN, kit inverters and OR gates; ENF (EN or EN after T1) and ENR
+       (EN or EN after T1 + T2) with its inverse
    * - Divider
      - circuits/tspc_div2.spice
-     - TSPC divide-by-two, three in series
+     - TSPC divide-by-two, three in series, each reset (qb held high) while
+       ENR is low
    * - Test gate
      - circuits/testgate.spice
      - kit and2 and buffer onto TOUT
@@ -603,6 +653,12 @@ VMID draws 7.1 uA at ss_hot, 7.9 uA at tt and 8.7 uA at ff_hot while running
 (rails_dc deck). When EN falls, the rails push up to 140 uA back into the VMID
 pin for about 5 ns.
 
+The whole macro's VDD current 100 ns after EN falls, from a transient (function
+bench, d = 0.62 V, extracted core, single runs in the work tree), is 0.79 uA at
+ss_cold, 6.3 uA at ss_hot and 26.3 uA at ff_hot. Most of it is the restorer,
+whose input NMOS stay on at the held rails' 0.52 V and fight its latch. The
+divider stages no longer float, since they are reset while disabled.
+
 Mismatch
 --------
 
@@ -627,10 +683,16 @@ Every binding row is met in the run above. These stay open:
   89.6 % of VDD with 61.2 % duty (core_ring bench, extracted). The span there
   ends near d = 0.5 V, so the clock is usable inside it, but not at the top
   of the control range (doc/crossings.rst).
-- The stability bench breaks the bottom loop between DIV and the pair's gate,
-  so DIV loses the gate's load, and since the pair was made smaller the
-  bottom margin reads about 6 degrees high at ff_hot. A closed-loop check
-  (rails alone, schematic, d = 0) gives 58.9 degrees, still above 55.
+- The restorer loses full swing at d = 0.8 V at fs and sf, 1.08 V, 85 C
+  (0 to 0.93 V at 2.49 GHz and 0.14 to 1.10 V at 2.43 GHz, span bench,
+  extracted core), and its duty leans with the ratio of NMOS to PMOS
+  strength (52.2 to 54.8 % over the span at sf, 85 C, no mismatch).
+- The restorer has no clock gate and is not parked while disabled, so CLK
+  can rise as EN rises (once at tt and ss_hot), EN falling can cut a high
+  phase (a runt at ff_hot), and the macro draws 26.3 uA at ff_hot with EN
+  low against the 5 uA aimed at (function bench, single runs).
+- The duty is centred low: 48.83 % mean and 1.56 points sigma near 1.0 GHz
+  in the last 20-sample run, so its three-sigma band reaches 44.1 %.
 - sigma(d) is about 3.1 mV against the plan's 2 mV, and the drivers' DC loop
   gain at the 0.75 GHz control is 21 to 33 dB against the 40 dB aimed at.
   These are budgets of the plan, not rows.
