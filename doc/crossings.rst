@@ -10,7 +10,10 @@ transistors with slow passives (wcs) at 85 C and 1.32 V. ``make crossings``
 runs them from ``benches/crossings.toml``, with the bias and both drivers as
 schematics and the ring, restorer and first divider stage extracted from the
 drawn core. The figures below come from one such run, made after the
-restorer was widened (ring and restorer extracted).
+restorer was widened (ring and restorer extracted). The two margins come from
+a later run of the stability bench alone at the same crossings, once it read
+both loops closed by double injection; the loop-break bench before it read
+the bottom margin 3 to 6 degrees high.
 
 .. list-table::
    :header-rows: 1
@@ -23,16 +26,16 @@ restorer was widened (ring and restorer extracted).
      - ff_hot_slow_passives
    * - stability, top-rail driver margin
      - at least 55 deg
-     - 64.9
-     - 59.8
-     - 59.7
      - 64.5
+     - 58.7
+     - 58.6
+     - 63.8
    * - stability, bottom-rail driver margin
      - at least 55 deg
-     - 62.3
-     - 58.6
-     - 57.7
-     - 63.4
+     - 65.9
+     - 57.8
+     - 59.0
+     - 65.0
    * - stability, sink against ring current
      - within 20 %
      - 13.3 %
