@@ -5,10 +5,11 @@ islcountclock is a counter-clock macro for the column single-slope (Wilkinson) A
 ```
                  VCTRL = VMID + d/2          VMID
                        |                       |
- EN --> bias --+--> top-rail driver ------> RTOP ---+
-               |                                    |   seven-stage    taps    level     CLK
-               +--> bottom-rail driver ---> RBOT ---+-- multipath ring -----> restorer ---+----> CLK (50 fF)
-                    holds (RTOP+RBOT)/2 at VMID          n-well on VMID                   |
+ ENR --> bias -+--> top-rail driver ------> RTOP ---+
+  ^            |                                    |   seven-stage    taps    level     CLK
+  |            +--> bottom-rail driver ---> RBOT ---+-- multipath ring -----> restorer ---+----> CLK (50 fF)
+ EN --> enable filter (ENF to the restorer,  n-well on VMID                    ^          |
+        ENR to the rails and the dividers)  ----------------------------------+          |
                                                                                          v
                                         TEST --> test gate <-- CLK/8 <-- TSPC /2 /2 /2 <--+
                                                      |            |
@@ -17,39 +18,38 @@ islcountclock is a counter-clock macro for the column single-slope (Wilkinson) A
 
 ## Results
 
-The figures come from one whole `signoff run signoff/islcountclock.toml` on a clean clone at the four corners, tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the ring, restorer and first divider stage extracted from the drawn core (capacitance only) and the bias, drivers and test gate as schematics. The duty rows come from 20 fixed-seed mismatch samples at ss_cold in the same run. Frequencies marked settled are read 160 ns or more after an operating-point start, and the span steps from 40 ns, where the clock still runs a few percent high. The model rows compare the real-number model with these transistors; the logic and flow rows come from the counter's RTL and its routed layout.
+The figures come from one whole run of `.ci/run` on a clean clone (`signoff run` of signoff/islcountclock.toml, signoff/selftest.toml and signoff/core.toml) at the four corners, tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the ring, restorer and first divider stage extracted from the drawn core (capacitance only) and the bias, drivers, enable filter and test gate as schematics. The duty rows come from 20 fixed-seed mismatch samples at ss_cold in the same run. Supply, power and the duty settings start from preset rails and are refused unless their last two windows agree within 0.1 % (0.1 point of duty); the span's top is read from 240 ns under the same guard, and its steps from 40 ns, where the clock still runs a few percent high. Swings are read per cycle and clipped to the rails. The model rows compare the real-number model with these transistors; the logic and flow rows come from the counter's RTL and its routed layout.
 
 | Row | Limit | Worst (corner) | Other corners | Status |
 |---|---|---|---|---|
-| span, top of the control range (settled) | at least 1.0 GHz | 1.417 GHz (ss_cold) | 2.248 tt, 1.809 ss_hot, 3.469 ff_hot | met |
+| span, top of the control range (settled) | at least 1.0 GHz | 1.414 GHz (ss_cold) | 2.247 tt, 1.805 ss_hot, 3.469 ff_hot | met |
 | span, lowest full-swing step | at most 0.5 GHz | 0.484 GHz (ss_cold) | 0.465 tt, 0.348 ss_hot, 0.359 ff_hot | met |
 | duty, clock starts after enable | 1 in every sample | 20 of 20 | | met |
-| duty, top of the control range (end of the start-up run) | at least 1.0 GHz | 1.330 GHz | 20 samples | met |
-| duty, low setting (d = 0.62 V) | at most 0.5 GHz | 0.358 GHz | 20 samples | met |
-| duty, lowest (about 1.0 GHz and d = 0.62 V) | at least 45 % | 45.80 % | 20 samples | met |
-| duty, highest | at most 55 % | 53.96 % | 20 samples | met |
-| supply shift at 0.75 GHz, 1.08 to 1.32 V (settled) | at most 2 % | 1.247 % (ss_hot) | 0.361 tt, 0.803 ss_cold, 0.514 ff_hot | met |
-| wake, 300 ns after enable | at most 1 % | 0.093 % (ss_cold) | 0.037 tt, 0.091 ss_hot, 0.016 ff_hot | met |
-| top-rail driver phase margin | at least 55 deg | 61.5 deg (ff_hot) | 63.3 tt, 66.6 ss_cold, 66.2 ss_hot | met |
-| bottom-rail driver phase margin | at least 55 deg | 65.3 deg (ff_hot) | 69.6 tt, 71.4 ss_cold, 71.9 ss_hot; the bench reads about 6 deg high, see below | met |
+| duty, top of the control range (end of the start-up run) | at least 1.0 GHz | 1.345 GHz | 20 samples | met |
+| duty, low setting (d = 0.62 V, settled) | at most 0.5 GHz | 0.331 GHz | 20 samples | met |
+| duty, lowest (d = 0.745 V, about 1.0 GHz, and d = 0.62 V, settled) | at least 45 % | 45.69 % | mean 49.84 %, sigma 2.15 near 1.0 GHz; 50.48 %, 2.03 at 0.62 V | met |
+| duty, highest | at most 55 % | 53.63 % | 20 samples | met |
+| supply shift at 0.75 GHz, 1.08 to 1.32 V (settled) | at most 2 % | 1.142 % (ss_hot) | 0.348 tt, 0.658 ss_cold, 0.514 ff_hot | met |
+| wake, 300 ns after enable | at most 1 % | 0.085 % (ss_hot) | 0.037 tt, 0.026 ss_cold, 0.003 ff_hot | met |
+| top-rail driver phase margin (closed loop, double injection) | at least 55 deg | 58.9 deg (ff_hot) | 60.7 tt, 64.5 ss_cold, 64.1 ss_hot | met |
+| bottom-rail driver phase margin (closed loop, double injection) | at least 55 deg | 58.9 deg (ff_hot) | 63.2 tt, 65.9 ss_cold, 66.0 ss_hot | met |
 | bias current after start-up | at least 0.5 uA | 6.08 uA (ss_cold) | 11.16 tt, 11.00 ss_hot, 22.97 ff_hot | met |
-| power at 1.0 GHz, test output off (settled) | at most 0.9 mW | 0.700 mW (tt) | tt only | met |
+| power at 1.0 GHz, test output off (settled) | at most 0.9 mW | 0.704 mW (tt) | tt only | met |
 | divide ratio CLK over TOUT | 7.99 to 8.01 | 8 at every corner | | met |
-| CLK swing at 50 fF | at least 95 % of VDD | 100.7 % (ss_hot) | 102.8 tt, 104.1 ss_cold, 100.9 ff_hot | met |
-| CLK swing at d = 0.62 V, VDD = 1.32 V | at least 95 % | 102.2 % (ff_hot) | 102.6 tt, 103.1 ss_cold, 102.7 ss_hot | met |
+| CLK swing at 50 fF, per cycle | at least 95 % of VDD | 98.4 % (ss_hot) | 100 tt, 100 ss_cold, 99.1 ff_hot | met |
+| CLK swing at d = 0.62 V, VDD = 1.32 V, per cycle | at least 95 % | 100 % at every corner | | met |
 | TOUT edges with TEST low | 0 | 0 at every corner | | met |
 | CLK level with EN low | at most 10 % of VDD | 0.0004 % (ff_hot) | | met |
-| model against transistors | at most 3 % | 1.80 % (ff_hot) | 0.073 tt, 0.53 ss_cold, 1.16 ss_hot | met |
-| self-test counts on the model against the transistors | at most 1 count | 0.57 (ss_cold) | 0.04 tt, 0.47 ss_hot, 0.31 ff_hot | met |
-| counter in the loop on the transistor clock (tt) | at most 1 count | 0.005 | 101 counts | met |
+| CLK's longest period after a 2 ns EN-low pulse, against the settled period | at most 1.5 | 1.0006 (ff_hot) | 1.0000 tt, 1.0002 ss_cold, 1.0002 ss_hot | met |
+| model against transistors | at most 3 % | 1.80 % (ff_hot) | 0.072 tt, 0.53 ss_cold, 1.16 ss_hot | met |
+| self-test counts on the model against the transistors | at most 1 count | 0.57 (ss_cold) | 0.04 tt, 0.47 ss_hot, 0.32 ff_hot | met |
+| counter in the loop on the transistor clock (tt): COUNT less the CLK8 rises in its window | 0 | 0 | 101 counts | met |
 | self-test testbench failures, unknown outputs after reset | 0 | 0 and 0 | RTL | met |
 | counter routed: violations, setup and hold slack | 0, at least 0 ns | 0, 0.393 ns, 0.111 ns | slow and fast corners, 5 % derate | met |
-| stretch: 1.2 GHz at the slow corners (settled) | at least 1.2 GHz | 1.417 GHz (ss_cold) | 1.809 ss_hot | printed only, met |
-| stretch: supply shift | at most 1 % | 1.247 % (ss_hot) | | printed only, missed |
+| stretch: 1.2 GHz at the slow corners (settled) | at least 1.2 GHz | 1.414 GHz (ss_cold) | 1.805 ss_hot | printed only, met |
+| stretch: supply shift | at most 1 % | 1.142 % (ss_hot) | | printed only, missed |
 
-Two repairs closed the rows that were still open after the core was drawn. The restorer's devices ahead of the clock drivers are 1.5 times wider, so CLK keeps full swing where the drawn ring runs near 1.8 GHz at ss_hot. The bottom driver's input pair has a quarter of its former area at the same W/L, with divider capacitors to match, so the enable kick on its dividers decays in about 18 ns instead of 70 and the clock is within 0.1 % by 300 ns. doc/failures.rst records both, with the attempts before them.
-
-Three items stay on the open list in `signoff/pending`. At ff, 85 C and 1.08 V, a crossing of the ranges outside the locked corners, CLK swings only 89.6 % at d = 0.8 V (3.15 GHz), above the span (doc/crossings.rst). The stability bench breaks the bottom loop between DIV and the pair gate, which drops the gate's load from DIV, so the bottom margin reads about 6 degrees high at ff_hot; a closed-loop double-injection check (rails alone, schematic) gives 58.9 degrees. The stretch supply shift is missed at ss_hot.
+The enable run of the function bench (d = 0.62 V) also prints figures whose rows come with the restorer's clock gates and parking, which are not built yet. CLK rose once before the ring's first full-swing cycle at ss_hot (0 elsewhere), EN falling left a runt on CLK at tt and ff_hot (the shortest high phase was 99.7 to 99.8 % of the settled half period at ss_cold and ss_hot), and the macro drew 26.3 uA at ff_hot, 6.3 uA at ss_hot, 5.5 uA at tt and 0.79 uA at ss_cold 100 ns after EN fell, against the 5 uA aimed at. These stand on the open list with the restorer's hot skewed corners and the duty's three-sigma band, which reaches 43.4 to 56.6 % with the duty now read settled. The stretch supply shift is missed at ss_hot.
 
 The drawn core signs off on its own configuration (`signoff run signoff/core.toml`): DRC clean and LVS matched for all three cells, and its own rows on the extracted blocks alone. The ring and restorer on stiff bench rails at d = 0.8 V give 2.108 GHz at tt, 1.355 GHz at ss_cold, 1.638 GHz at ss_hot and 3.140 GHz at ff_hot, with duty cycles of 48.4 to 55.0 % (core_ring bench, extracted), against the 1.1 GHz sizing gate at ss_cold. The first divider stage divides a 3.2 GHz input by exactly 2 at ff_hot. The layout fault (a ring stage's second inverter gated from the wrong tap) is caught by LVS, the Miller fault by the stability row, the ring well fault by the model row, and the wrapping count by the logic bench.
 
