@@ -1,13 +1,16 @@
 Run times
 =========
 
-These are the times of one whole CI run (``.ci/run``) on a clean clone, on a
-machine with 8 cores, one ngspice thread a run and eight runs at a time. The
-whole CI took 23 minutes 17 seconds of wall time and 115 minutes of CPU (user time, pip, pytest,
-the layout, both configurations and their faults). The seconds below are the
-wall time of each run from its deck to its last file; with one thread a run
-and eight runs sharing the machine they are somewhat above the run's own CPU
-time. They add up to about 116 minutes.
+These are the times of one whole CI run (``.ci/run``) on a clean clone, with
+an empty HOME and Debian's python3 first on the PATH, on a machine with 8
+cores. The three configurations run side by side: the self-test run on one
+core, the core on one, and the macro on eight, so the machine was
+oversubscribed, and two more ngspice runs of a design task shared it for the
+whole hour. The whole CI took 59 minutes 17 seconds of wall time (3557 s),
+which is over the 30-minute aim; the figures were not taken on an idle
+machine, so they show where the time goes rather than what an idle machine
+takes. The seconds below are the wall time of each run from its deck to its
+last file.
 
 .. list-table::
    :header-rows: 1
@@ -18,81 +21,87 @@ time. They add up to about 116 minutes.
      - ss_hot
      - ff_hot
    * - span
-     - 168
-     - 107
-     - 123
-     - 328
+     - 763
+     - 505
+     - 573
+     - 1411
    * - supply
-     - 317
-     - 269
-     - 231
-     - 361
+     - 426
+     - 369
+     - 418
+     - 703
    * - wake
-     - 291
-     - 204
-     - 217
-     - 478
+     - 1215
+     - 933
+     - 954
+     - 1656
    * - stability
-     - 31
-     - 25
-     - 27
-     - 43
+     - 85
+     - 68
+     - 75
+     - 103
    * - startup
-     - 2
-     - 2
-     - 2
-     - 2
-   * - function
-     - 72
-     - 52
-     - 48
-     - 110
+     - 6
+     - 5
+     - 5
+     - 5
+   * - function (with the 510 ns enable run)
+     - 573
+     - 484
+     - 409
+     - 799
    * - model
-     - 118
-     - 129
-     - 117
-     - 152
+     - 312
+     - 338
+     - 302
+     - 374
    * - duty (20 samples, ss_cold only)
      -
-     - 86 at most, 1488 in all
+     - 347 at most, 5526 in all
      -
      -
    * - power (tt only)
-     - 200
+     - 320
      -
      -
      -
-   * - selftest (tt only)
-     - 1117
+   * - selftest (tt only, its own configuration)
+     - 2035
      -
      -
      -
    * - flow and logic (no corner)
-     - 107 and 1
+     - 216 and 1
+     -
+     -
+     -
+   * - core_ring and core_divider (core configuration)
+     - 235
+     - 90
+     - 144
+     - 58 and 57
+   * - DRC of the three drawn cells (core configuration)
+     - 237 in all
      -
      -
      -
 
-A second clean-clone run of the same benches a little later (figures equal to
-the last digit) took 32 minutes 43 seconds of wall time and 165 minutes of CPU,
-with every run 1.4 to 1.9 times slower and the selftest run at 1724 s, so the
-machine's own speed moves the total by half. That run is over the 30-minute
-aim; the selftest run, which sets the wall time, is the one to shorten first.
-
-The planted faults rerun their rows: the Miller fault the stability bench at
-every corner, the ring well fault the model bench at every corner, and the
-wrapping count the logic bench; together they took 248 s of wall time
-after the main runs. ``signoff run signoff/core.toml`` (DRC, LVS, extraction,
-the two core benches and the layout fault) takes about 30 s.
-
-The counter-in-the-loop run (selftest) is the longest: 1.18 us of the whole
-macro at tt, because the count window is 1 us. On an idle machine it takes
-about 12 minutes, and in CI, beside seven other runs, 19 minutes, which sets
-the wall time. The planned limit of 3 minutes of one thread a run is
-also missed by span, supply and wake at some corners, because their figures
-come from runs read after the loops settle. On a machine with two cores the
-two configurations should take a little over an hour.
+The planted faults took 511 s after the macro's rows, and the core
+configuration's layout fault 7 s. The self-test run now starts at once, in a
+configuration of its own, and ended 34 minutes in, so it no longer sets the
+wall time. The macro's runs do: wake and span at ff_hot, which started late
+and ran beside eleven other processes, ended last. An earlier clean-clone run
+of the landed benches on a quieter machine took 23 to 33 minutes; this round
+added the function bench's 510 ns enable run at every corner (about 300 s of
+CPU a corner on an idle machine), 40 ns to the span's settled top, and block
+runs to the supply, power and duty presets, while the supply and duty runs
+themselves became shorter.
 
 Outside CI, ``make crossings`` took about 1 minute of wall time on four
 threads, ``make jitter`` about 2 minutes, the rails decks take 1 to 20 s each,
 and ``make duty-split`` about 30 minutes on one thread.
+
+A first try of the clean-clone run with Debian's whole /usr/bin ahead of the
+PATH, rather than only its python3, failed in pytest: Debian's Icarus
+Verilog 12 stops on an assertion in the model's testbench, where the
+machine's Icarus 13 in /usr/local/bin passes. The project needs the latter.
