@@ -173,13 +173,16 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from one whole ``signoff run signoff/islcountclock.toml``
-on a clean clone, at tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot
-(1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The duty rows come from 20
-fixed-seed mismatch samples at ss_cold in the same run. Frequencies marked
-settled are read 160 ns or more after an operating-point start, and the span
-steps from 40 ns, where the clock still runs a few percent high. The source
-is the transistors with the drawn core extracted unless the row says
+The figures come from one whole clean-clone CI run (``signoff run`` of
+signoff/islcountclock.toml and signoff/selftest.toml), at tt (1.2 V, 27 C),
+ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The
+duty rows come from 20 fixed-seed mismatch samples at ss_cold in the same run.
+Supply, power and the two duty settings start from preset rails and are held
+to 0.1 % (0.1 point of duty) between their last two windows; the span's top
+is read from 240 ns under the same guard, and its steps from 40 ns, where the
+clock still runs a few percent high. Swings are read per cycle, clipped to
+the rails. The source is the transistors with the drawn core extracted and
+the bias, drivers and enable filter as schematics, unless the row says
 otherwise.
 
 .. list-table::
@@ -193,9 +196,9 @@ otherwise.
      - Source
    * - counter clock at d = 0.8 V, settled
      - at least 1.0 GHz
-     - 2.248 GHz
-     - 1.417 GHz (ss_cold)
-     - 1.809 ss_hot, 3.469 ff_hot
+     - 2.247 GHz
+     - 1.414 GHz (ss_cold)
+     - 1.805 ss_hot, 3.469 ff_hot
      - span bench
    * - lowest full-swing span step
      - at most 0.5 GHz
@@ -212,44 +215,44 @@ otherwise.
    * - clock at d = 0.8 V, 20 samples
      - at least 1.0 GHz
      - ..
-     - 1.330 GHz (ss_cold)
-     - up to 1.440
+     - 1.345 GHz (ss_cold)
+     - up to 1.447
      - duty bench
-   * - clock at d = 0.62 V, 20 samples
+   * - clock at d = 0.62 V, settled, 20 samples
      - at most 0.5 GHz
      - ..
-     - 0.358 GHz (ss_cold)
-     - down to 0.308
+     - 0.331 GHz (ss_cold)
+     - down to 0.279
      - duty bench
-   * - duty cycle at about 1.0 GHz and at d = 0.62 V, 20 samples
+   * - duty cycle at d = 0.745 V (about 1.0 GHz) and at d = 0.62 V, settled, 20 samples
      - 45 to 55 %
      - ..
-     - 45.80 and 53.96 % (ss_cold)
-     - ..
+     - 45.69 and 53.63 % (ss_cold)
+     - mean 49.84 %, sigma 2.15 points at 0.745 V; 50.48 %, 2.03 at 0.62 V
      - duty bench
    * - frequency shift at 0.75 GHz over 1.08 to 1.32 V, settled
      - at most 2 %
-     - 0.361 %
-     - 1.247 % (ss_hot)
-     - 0.803 ss_cold, 0.514 ff_hot
+     - 0.348 %
+     - 1.142 % (ss_hot)
+     - 0.658 ss_cold, 0.514 ff_hot
      - supply bench
    * - divided clock error 300 ns after enable
      - at most 1 %
      - 0.037 %
-     - 0.093 % (ss_cold)
-     - 0.091 ss_hot, 0.016 ff_hot
+     - 0.085 % (ss_hot)
+     - 0.026 ss_cold, 0.003 ff_hot
      - wake bench
-   * - top-rail driver phase margin, d = 0 to 0.8 V
+   * - top-rail driver phase margin, d = 0 to 0.8 V, closed loop by double injection
      - at least 55 deg
-     - 63.3 deg
-     - 61.5 deg (ff_hot)
-     - 66.6 ss_cold, 66.2 ss_hot
+     - 60.7 deg
+     - 58.9 deg (ff_hot)
+     - 64.5 ss_cold, 64.1 ss_hot
      - stability bench
-   * - bottom-rail driver phase margin, d = 0 to 0.8 V
+   * - bottom-rail driver phase margin, d = 0 to 0.8 V, closed loop by double injection
      - at least 55 deg
-     - 69.6 deg
-     - 65.3 deg (ff_hot)
-     - 71.4 ss_cold, 71.9 ss_hot; 58.9 at ff_hot from a closed-loop check (see Not yet met)
+     - 63.2 deg
+     - 58.9 deg (ff_hot)
+     - 65.9 ss_cold, 66.0 ss_hot
      - stability bench
    * - reference current after start-up
      - at least 0.5 uA
@@ -259,7 +262,7 @@ otherwise.
      - startup bench (bias, schematic)
    * - supply power at 1.0 GHz, test output off, settled
      - at most 0.9 mW
-     - 0.700 mW
+     - 0.704 mW
      - tt only
      - ..
      - power bench
@@ -269,17 +272,17 @@ otherwise.
      - 8 at every corner
      - ..
      - function bench
-   * - CLK swing at 50 fF
+   * - CLK swing at 50 fF, per cycle
      - at least 95 % of VDD
-     - 102.8 %
-     - 100.7 % (ss_hot)
-     - 104.1 ss_cold, 100.9 ff_hot
+     - 100 %
+     - 98.4 % (ss_hot)
+     - 100 ss_cold, 99.1 ff_hot
      - function bench
-   * - CLK swing at d = 0.62 V and VDD = 1.32 V
+   * - CLK swing at d = 0.62 V and VDD = 1.32 V, per cycle
      - at least 95 %
-     - 102.6 %
-     - 102.2 % (ff_hot)
-     - 103.1 ss_cold, 102.7 ss_hot
+     - 100 %
+     - 100 % at every corner
+     - ..
      - function bench
    * - TOUT edges with TEST low
      - 0
@@ -305,12 +308,18 @@ otherwise.
      - 0.57 (ss_cold)
      - 0.47 ss_hot, 0.31 ff_hot
      - model bench
-   * - COUNT against the transistor CLK/8 times 1 us
-     - at most 1 count
-     - 0.005 (101 counts)
+   * - COUNT less the CLK/8 rises inside its synchronised window
+     - 0
+     - 0 (101 counts, 101 rises)
      - tt only
      - ..
      - selftest bench (counter in Icarus on the transistors)
+   * - CLK's longest period within 200 ns of a 2 ns EN-low pulse, against the settled period
+     - at most 1.5
+     - 1.0000
+     - 1.0006 (ff_hot)
+     - 1.0002 ss_cold, 1.0002 ss_hot
+     - function bench, d = 0.62 V
    * - self-test counter testbench failures, unknown outputs after reset
      - 0
      - 0 and 0
@@ -326,14 +335,14 @@ otherwise.
    * - stretch: counter clock at d = 0.8 V at the slow corners
      - at least 1.2 GHz
      - ..
-     - 1.417 GHz (ss_cold)
-     - 1.809 ss_hot
+     - 1.414 GHz (ss_cold)
+     - 1.805 ss_hot
      - span bench, met
    * - stretch: frequency shift over supply
      - at most 1 %
-     - 0.361 %
-     - 1.247 % (ss_hot)
-     - 0.803 ss_cold, 0.514 ff_hot
+     - 0.348 %
+     - 1.142 % (ss_hot)
+     - 0.658 ss_cold, 0.514 ff_hot
      - supply bench, missed at ss_hot
 
 Test mode and self-test
@@ -666,10 +675,14 @@ The drivers' offsets reach d as d = 2(VCTRL - VMID) + 2 Vos,top - 4 Vos,bottom.
 The drivers alone give sigma(d) of 3.00, 3.05 and 3.07 mV at d = 0.1, 0.4 and
 0.8 V (rails_mismatch deck, 20 samples at ss_cold, MOS and resistor mismatch,
 schematic), over the plan's 2 mV budget. The top mirror dominates.
-The duty bench's 20 samples at ss_cold (whole run, extracted core, drivers
-and bias with mismatch) give duty cycles of 45.80 to 52.21 % near 1.0 GHz
-(d = 0.73 V) and 47.32 to 53.96 % at d = 0.62 V, and frequencies of 1.330 to
-1.440 GHz at d = 0.8 V and 0.308 to 0.358 GHz at d = 0.62 V.
+The duty bench's 20 samples at ss_cold (whole clean-clone run, extracted
+core, drivers and bias with mismatch, settled readings) give duty cycles of
+45.69 to 53.60 % (mean 49.84 %, sigma 2.15 points) at d = 0.745 V, where the
+clock runs at 0.964 to 1.053 GHz, and 47.22 to 53.63 % (mean 50.48 %, sigma
+2.03) at d = 0.62 V, where it runs at 0.279 to 0.331 GHz, and 1.345 to
+1.447 GHz at d = 0.8 V at the end of the start-up run. The three-sigma band
+therefore runs from 43.4 to 56.6 %, wider than the 45 to 55 % that every
+sample meets.
 
 Not yet met
 -----------
