@@ -689,7 +689,7 @@ Not yet met
 
 Every binding row is met in the run above. These stay open:
 
-- The stretch supply shift of 1 % is missed at ss_hot (1.247 %). It is
+- The stretch supply shift of 1 % is missed at ss_hot (1.142 %). It is
   printed and gates nothing.
 - At ff, 85 C and 1.08 V, a crossing of the ranges outside the locked
   corners, the drawn ring reaches 3.15 GHz at d = 0.8 V and CLK swings only
