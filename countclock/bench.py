@@ -37,6 +37,19 @@ PRESET_SETTLE = 10e-9
 # at its block points and ran straight to zero below them left the preset 0.75 %
 # fast at d = 0.73 V (ss_cold), where the loaded d fell under both points.
 RAIL_RESISTANCE = 10.0
+
+# the ring, restorer and divider on bench rails, loaded as in the macro
+BLOCKS = """* blocks, loaded as in the macro
+xring rtop rbot vmid 0 p1 p2 p3 p4 p5 p6 p7 ring
+xrest vdd 0 en p1 p2 p3 p4 p5 p6 p7 clk ckdiv restorer
+cclk clk 0 50f
+xwckdiv ckdiv 0 cparasitic c=5f
+xdiv1 vdd 0 en ckdiv clk2 tspc_div2
+xdiv2 vdd 0 en clk2 clk4 tspc_div2
+xdiv3 vdd 0 en clk4 clk8 tspc_div2
+xwclk8 clk8 0 cparasitic c=10f
+"""
+
 BLOCK_SETTLE = 2e-9
 BLOCK_WARMUP = 2
 BLOCK_CYCLES = 3
@@ -207,16 +220,7 @@ ctop rtop 0 2p
 cbot rbot 0 2p
 crail rtop rbot 0.5p
 
-* blocks, loaded as in the macro
-xring rtop rbot vmid 0 p1 p2 p3 p4 p5 p6 p7 ring
-xrest vdd 0 en p1 p2 p3 p4 p5 p6 p7 clk ckdiv restorer
-cclk clk 0 50f
-xwckdiv ckdiv 0 cparasitic c=5f
-xdiv1 vdd 0 en ckdiv clk2 tspc_div2
-xdiv2 vdd 0 en clk2 clk4 tspc_div2
-xdiv3 vdd 0 en clk4 clk8 tspc_div2
-xwclk8 clk8 0 cparasitic c=10f
-
+{BLOCKS}
 * one odd node kicks the ring
 .ic v(p1)={center + high / 2:.6f} v(p2)={center - high / 2:.6f} v(p3)={center + high / 2:.6f} v(p4)={center - high / 2:.6f}
 

@@ -11,7 +11,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import least_squares
 
-from countclock.bench import signoff_environment, simulate, write_spiceinit
+from countclock.bench import BLOCKS, signoff_environment, simulate, write_spiceinit
 from countclock.measure import MeasureError, crossings
 from countclock.post import SPAN_STEP, SPAN_TOP, PostError, full_swing
 from countclock.rawfile import RawFileError, read_raw
@@ -217,16 +217,7 @@ ctop rtop 0 2p
 cbot rbot 0 2p
 crail rtop rbot 0.5p
 
-* blocks, loaded as in the macro
-xring rtop rbot vmid 0 p1 p2 p3 p4 p5 p6 p7 ring
-xrest vdd 0 en p1 p2 p3 p4 p5 p6 p7 clk ckdiv restorer
-cclk clk 0 50f
-xwckdiv ckdiv 0 cparasitic c=5f
-xdiv1 vdd 0 en ckdiv clk2 tspc_div2
-xdiv2 vdd 0 en clk2 clk4 tspc_div2
-xdiv3 vdd 0 en clk4 clk8 tspc_div2
-xwclk8 clk8 0 cparasitic c=10f
-
+{BLOCKS}
 * one odd node kicks the ring
 .ic v(p1)={{center + d/2}} v(p2)={{center - d/2}} v(p3)={{center + d/2}} v(p4)={{center - d/2}}
 
