@@ -1,6 +1,6 @@
 * islcountclock level restorer and counter-clock drivers
 
-.subckt restorer VDD VSS EN P1 P2 P3 P4 P5 P6 P7 CLK CKDIV
+.subckt restorer VDD VSS ENF ENR ENRB P1 P2 P3 P4 P5 P6 P7 CLK CKDIV
 
 * input devices
 * Every device ahead of the clock drivers is 1.5 times its first size, so that the latch and
@@ -8,9 +8,22 @@
 * d = 0.8 V, where the drawn ring runs near 1.8 GHz; the larger taps also slow the ring there.
 * The side B halves are 0.87u rather than 0.6u. Two half devices with staggered gates pull down
 * later than one device at their average time, so they are widened until both sides fall together.
-xmna outa P1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xmnb7 outb P7 VSS VSS sg13_lv_nmos w=0.87u l=0.13u ng=1 as=0.2958p ad=0.2958p ps=2.42u pd=2.42u
-xmnb2 outb P2 VSS VSS sg13_lv_nmos w=0.87u l=0.13u ng=1 as=0.2958p ad=0.2958p ps=2.42u pd=2.42u
+xmna outa P1 foota VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmnb7 outb P7 footb VSS sg13_lv_nmos w=0.87u l=0.13u ng=1 as=0.2958p ad=0.2958p ps=2.42u pd=2.42u
+xmnb2 outb P2 footb VSS sg13_lv_nmos w=0.87u l=0.13u ng=1 as=0.2958p ad=0.2958p ps=2.42u pd=2.42u
+
+* footers, off while ENR is low
+* The held rails leave every tap near VMID, where the input NMOS conduct and fight the loads.
+* Each side has its own footer at twice its input width, because a shared one leans the duty.
+xfoota foota ENR VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xfootb footb ENR VSS VSS sg13_lv_nmos w=3.48u l=0.13u ng=1 as=1.1832p ad=1.1832p ps=7.64u pd=7.64u
+
+* parking while ENR is low: outa high, outb low, so CLK's gate latch is open and both clocks low
+* Each side carries the other side's parking device as an off dummy, so both see the same drain.
+xparka outa ENR VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xparkb outb ENRB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xparkda outa VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xparkdb outb VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * cross-coupled loads
 * Each load is fed through a limiter gated by the input of its own side. The taps only reach
@@ -58,21 +71,54 @@ xmixb1n mixb outb VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p 
 xmixb2p mixb compa VDD VDD sg13_lv_pmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 xmixb2n mixb compa VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
+* clock gates
+* CKDIV's latch takes ENF while outb is high (CKDIV low), CLK's latch takes CKDIV's enable while
+* outa is high (CLK low), so CLK's enable only moves while its latch's input is still. Three
+* inverters after each latch hold its enable back until its mixer has fallen.
+* Both latches reset while ENR is low, and CLK starts on the third restorer edge after a wake.
+xtgbn holdb outb ENF VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xtgbp holdb compb ENF VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xlatbn holdbn holdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlatbp holdbn holdb VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xkeepbn holdb holdbn VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak, so the pass gate and reset win
+xkeepbp holdb holdbn VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xresetb holdb ENRB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdelb1n delb1 holdbn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdelb1p delb1 holdbn VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xdelb2n delb2 delb1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdelb2p delb2 delb1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xenbn enb delb2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xenbp enb delb2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+
+xtgan holda outa enb VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xtgap holda compa enb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xlatan holdan holda VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlatap holdan holda VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xkeepan holda holdan VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkeepap holda holdan VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xreseta holda ENRB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdela1n dela1 holdan VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdela1p dela1 holdan VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xdela2n dela2 dela1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdela2p dela2 dela1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xenan ena dela2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xenap ena dela2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+
 * clock driver
-* The NAND gates hold CLK and CKDIV low while EN is low. Their NMOS are wide to match the
+* The NAND gates hold CLK and CKDIV low while their enables are low. Their NMOS are wide to match the
 * series pull-down to the single PMOS pull-up, which keeps the duty cycle.
 xgateap1 gatea mixa VDD VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u
-xgateap2 gatea EN VDD VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u
+xgateap2 gatea ena VDD VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u
 xgatean1 gatea mixa gateas VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xgatean2 gateas EN VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xgatean2 gateas ena VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xdrvp CLK gatea VDD VDD sg13_lv_pmos w=5.4u l=0.13u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xdrvn CLK gatea VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * divider driver
 xgatebp1 gateb mixb VDD VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u
-xgatebp2 gateb EN VDD VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u
+xgatebp2 gateb enb VDD VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u
 xgatebn1 gateb mixb gatebs VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xgatebn2 gatebs EN VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xgatebn2 gatebs enb VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xdrvbp CKDIV gateb VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 xdrvbn CKDIV gateb VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 
