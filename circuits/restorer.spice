@@ -30,14 +30,18 @@ xparkdb outb VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 * RTOP (about 0.87 V), so at VDD 1.32 V bare loads outdrive the inputs and the latch never flips.
 * With its tap high a limiter only gets VDD - RTOP of gate drive (0.45 to 0.55 V at VDD 1.32 V).
 * The side B limiter halves are half width because the earlier of P7 and P2 already opens the path.
-xlima lima P1 VDD VDD sg13_lv_pmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xlimb7 limb P7 VDD VDD sg13_lv_pmos w=0.68u l=0.13u ng=1 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
-xlimb2 limb P2 VDD VDD sg13_lv_pmos w=0.68u l=0.13u ng=1 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
-xmpa outa outb lima VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-xmpb outb outa limb VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+* Limiters and loads are wide for slow PMOS. At fs, 85 C, 1.08 V and d = 0.8 V outb may only rise
+* between outa falling and P7 rising, about a seventh of a period, and at 0.75u loads it reached
+* 0.7 V there, so CLK's gate latch never opened. The wide limiters load the taps and slow the
+* ring by about 7 %.
+xlima lima P1 VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+xlimb7 limb P7 VDD VDD sg13_lv_pmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xlimb2 limb P2 VDD VDD sg13_lv_pmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xmpa outa outb lima VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmpb outb outa limb VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * tap dummies
-* Every tap carries 1.2u of NMOS gate and 1.35u of PMOS gate, so all seven ring nodes see the
+* Every tap carries 1.2u of NMOS gate and 3.5u of PMOS gate, so all seven ring nodes see the
 * same load.
 xdum7 VSS P7 VSS VSS sg13_lv_nmos w=0.33u l=0.13u ng=1 as=0.1122p ad=0.1122p ps=1.34u pd=1.34u
 xdum2 VSS P2 VSS VSS sg13_lv_nmos w=0.33u l=0.13u ng=1 as=0.1122p ad=0.1122p ps=1.34u pd=1.34u
@@ -45,12 +49,12 @@ xdum3 VSS P3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.0
 xdum4 VSS P4 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xdum5 VSS P5 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xdum6 VSS P6 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xdump7 VDD P7 VDD VDD sg13_lv_pmos w=0.67u l=0.13u ng=1 as=0.2278p ad=0.2278p ps=2.02u pd=2.02u
-xdump2 VDD P2 VDD VDD sg13_lv_pmos w=0.67u l=0.13u ng=1 as=0.2278p ad=0.2278p ps=2.02u pd=2.02u
-xdump3 VDD P3 VDD VDD sg13_lv_pmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xdump4 VDD P4 VDD VDD sg13_lv_pmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xdump5 VDD P5 VDD VDD sg13_lv_pmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xdump6 VDD P6 VDD VDD sg13_lv_pmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xdump7 VDD P7 VDD VDD sg13_lv_pmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xdump2 VDD P2 VDD VDD sg13_lv_pmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xdump3 VDD P3 VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+xdump4 VDD P4 VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+xdump5 VDD P5 VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+xdump6 VDD P6 VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 
 * complements
 * Each latch side rises late, through the other side and its load PMOS. We average every side

@@ -41,7 +41,7 @@ RAIL_RESISTANCE = 10.0
 # the ring, restorer and divider on bench rails, loaded as in the macro
 BLOCKS = """* blocks, loaded as in the macro
 xring rtop rbot vmid 0 p1 p2 p3 p4 p5 p6 p7 ring
-xrest vdd 0 en p1 p2 p3 p4 p5 p6 p7 clk ckdiv restorer
+xrest vdd 0 en en 0 p1 p2 p3 p4 p5 p6 p7 clk ckdiv restorer
 cclk clk 0 50f
 xwckdiv ckdiv 0 cparasitic c=5f
 xdiv1 vdd 0 en ckdiv clk2 tspc_div2
