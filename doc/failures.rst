@@ -480,3 +480,26 @@ Divide ratio one count short
   ratio read 7.833 (function bench, ss_cold, d = 0.8 V) while every TOUT
   period held eight CLK periods. Both ends of the count now move back by half
   a CLK period; the same run reads 8.
+
+Gate latch pass gate weaker than its keeper
+  The first cut of the clock-gate latches had 0.3u pass gates against an
+  always-on 0.3u/0.5u keeper. At tt, d = 0.8 V, outa's high phase lasts
+  about 0.2 ns, and the latch node reached only 0.38 V in it, so CLK never
+  started (ring and restorer on stiff rails, schematic). The pass gates are
+  0.6u and the keepers 0.15u/1u.
+
+Restorer stuck at fs, 85 C, 1.08 V
+  With the gate latches added and the old 0.75u loads, outa reached 0.84 V
+  and outb 0.62 V at d = 0.8 V (fs_hot, extracted ring, schematic
+  restorer), so CLK's gate latch never opened and CLK stayed low. Side B
+  can only rise between outa falling and P7 rising, about a seventh of a
+  period. Loads of 1.5u and limiters of 3.5u (halves of 1.75u on side B)
+  give 2.00 GHz at 46.5 % duty there, at the cost of about 7 % of ring
+  speed at ss_cold.
+
+Gate latch clocked by outb
+  The first gate plan clocked CKDIV's latch by outb and compb. In the whole
+  macro at ss_hot, d = 0.8 V (schematic), outb only rises for about 60 ps
+  to 0.87 V a cycle and compb falls to 0.4 V, so the latch node never passed
+  0.22 V and neither clock started. Each latch is now clocked by its own
+  mixer and a local inverter, which swing full rail.
