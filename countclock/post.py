@@ -403,7 +403,10 @@ def _core_swing(folder, name, signal):
 
 
 def core_ring(folder, vdd):
-    return {"clk_swing_pct": _core_swing(folder, "core_ring", "v(clk)")}
+    return {
+        "clk_swing_pct": _core_swing(folder, "core_ring", "v(clk)"),
+        "clk_swing_1ghz_pct": _core_swing(folder, "core_ring_1ghz", "v(clk)"),
+    }
 
 
 def core_divider(folder, vdd):
