@@ -23,17 +23,18 @@ tran 20p 5n
 write function_hold.raw v(clk)
 
 * enable edges, at the low test setting
-* A 2 ns EN-low pulse at 60 ns, EN low from 260 to 370 ns, then the restart from that
+* A 2 ns EN-low pulse at 60 ns, EN low from 260 to 560 ns, then the restart from that
 * disabled state, which at ss_cold takes about 100 ns to its first ring cycle. The low setting
-* has the longest clock phases and costs the least to simulate.
+* has the longest clock phases and costs the least to simulate. The supply current still falls
+* for about 200 ns after EN, as the rails shut down, so standby is read 250 ns after it.
 alterparam enstart = vdd
 alterparam ten = 1n
 alterparam d = 0.62
 alterparam tglitch = 60n
 alterparam toff = 260n
-alterparam tgap = 110n
+alterparam tgap = 300n
 reset
-tran 20p 510n
+tran 20p 700n
 write function_enable.raw v(clk) v(en) i(vsupply) v(xdut.p1) v(xdut.rtop) v(xdut.rbot)
 alterparam tglitch = 1
 alterparam toff = 2

@@ -60,7 +60,7 @@ BLOCK_SPREAD = 0.016
 # low test setting (0.29 to 0.31 GHz), whose periods at ss_cold, a little long,
 # seed the block runs
 DUTY_START = 250e-9
-DUTY_SETTINGS = (("span", 0.745, 1.05e-9), ("low", 0.62, 3.6e-9))
+DUTY_SETTINGS = (("span", 0.76, 1.05e-9), ("low", 0.62, 3.6e-9))
 
 
 def signoff_environment():

@@ -417,9 +417,11 @@ The plan was changed for each before the restorer was redrawn.
        high and draws 117 to 299 uA, and CKDIV's first rise at the next wake
        is not a ring edge
      - serious
-     - both latches are reset to "disabled" while ENR is low, and ENR is a
-       third input of both clock NAND gates, so CLK and CKDIV are low whenever
-       ENR is low
+     - both latches are reset to "disabled" while ENR is low, so both
+       enables, and with them CLK and CKDIV, are low whenever ENR is low; the
+       restorer is parked with outa high and outb low, so CKDIV starts on its
+       second edge after a wake and CLK on its third. A third NAND input on
+       ENR would repeat the reset and was left out
      - function_standby and function_first_edge at every corner
    * - mixb is no complement of mixa
      - d = 0.8 V: mixa and mixb are both above VDD/2 for about 17 % of each
@@ -427,9 +429,12 @@ The plan was changed for each before the restorer was redrawn.
        54 ps into a 158 ps high phase at ff_hot and an ENF edge there gives a
        runt on CLK
      - moderate
-     - each latch is clocked by a true complement pair that leads its NAND
-       input: outa with compa for CLK, outb with compb for CKDIV, with equal
-       loads on both sides of the latch
+     - each latch is clocked by its own mixer and a local inverter of it, so
+       it is open only while its own clock input is low; CKDIV's latch feeds
+       CLK's, and mixb is low only inside mixa's high phase. The plan's
+       outa/compa and outb/compb pairs were built first, but outb rises for
+       only about 60 ps a cycle at ss_hot, d = 0.8 V, and CKDIV's latch never
+       opened (review of the gated restorer, below)
      - function_last_pulse at every corner
    * - The filter remembers earlier EN edges
      - every corner: EN high for 3 ns after a long low, then low for 2 ns,
@@ -459,7 +464,9 @@ The plan was changed for each before the restorer was redrawn.
      - schematic sketch, d = 0.8 V: a 3u footer shared by the restorer's
        three input NMOS moves the duty from 50.26 to 48.32 % at ss_hot
      - minor
-     - footer sized with the inputs and the duty re-centred with it
+     - a footer under each side's inputs at twice that side's input width;
+       the duty at 1.0 GHz reads 49.7 to 51.0 % at the four locked corners
+       (core_ring, extracted)
      - core_ring duty rows, duty rows with 20 samples
 
 The enable filter alone (schematic, one bench a corner, EN through 100 ohm, ENR
@@ -489,27 +496,39 @@ extracted and the bias, drivers and enable filter as schematics.
      - Covering run
    * - Restorer full swing at fs_hot, sf_hot and ff at 1.08 V, with those
        corners in the core configuration
-     - open
-     - not built in this round; the cases stand on the open list
-       (crossing_fs_sf_hot, crossing_ff_hot_low)
-     - none yet
+     - swing fixed, duty at fs_hot open
+     - limiters of 3.5u and loads of 1.5u (0.75u before); fs_hot, sf_hot
+       and ff_hot_low are corners of the core configuration, with core_ring
+       rows at d = 0.8 V and at the control that gives 1.0 GHz. The duty at
+       d = 0.8 V, 2.11 GHz, reads 43.04 % at fs_hot (open list)
+     - core_ring at seven corners (extracted): swing at least 99.5 % at
+       d = 0.8 V and 100 % at 1.0 GHz; duty at 1.0 GHz 48.76 % (fs_hot) to
+       53.09 % (sf_hot)
    * - Duty centred near 50 % with a smaller spread, held by two 3-sigma rows
-     - open
-     - the duty bench now reads settled duty from preset rails (below), and
-       its top setting moved to d = 0.745 V, which reads 0.99 to 1.01 GHz
-       settled at ss_cold; the restorer is not resized yet and the two rows
-       wait for it (open list, duty_3sigma)
-     - duty bench, ss_cold, two samples
+     - moved to the duty servo
+     - the duty bench reads settled duty from preset rails, and its top
+       setting is now d = 0.76 V, which the slower ring needs for about
+       1.0 GHz at ss_cold; sizing cannot hold a 3-sigma band, so the duty
+       servo takes this repair and the two rows come with it (open list,
+       duty_3sigma)
+     - duty bench, 20 samples at ss_cold
    * - CLK's first rise from the ring, and no cut high phase at EN falling
-     - open
-     - the enable filter and its late copy ENR are built and the plan's
-       review is above; the restorer's clock gates are not
-     - function bench figures first_edges and last_pulse_pct, printed
+     - fixed
+     - two clock-gate latches in the restorer, each open while its own mixer
+       is low, CKDIV's feeding CLK's, both reset while ENR is low, and the
+       restorer parked with outa high and outb low
+     - function_first_edge and function_last_pulse at every corner
+       (function bench, schematic, ss_hot: 0 early edges, 99.9 %; ff_hot:
+       0, 102.5 %)
    * - Standby current with EN low
-     - part
-     - every TSPC stage is reset while ENR is low, so its qb no longer
-       floats; the restorer's parking is not built
-     - function bench figure standby_ua, printed (open list)
+     - fixed
+     - footers on ENR under both sides' inputs and the parking devices take
+       the restorer to leakage (0.07 uA at ff_hot with EN held low); the
+       rails' shutdown tail still lasts about 200 ns, so standby is read
+       250 ns after EN falls, and the current 100 ns after EN is printed
+     - function_standby at every corner; function bench, schematic, ff_hot:
+       10.3 uA 100 ns after EN falls (26.3 uA before); 3.13 uA with EN held
+       low, of which the rails draw 2.96 uA
    * - A short EN-low glitch restarts the macro
      - fixed
      - the enable filter at the pin (above); a 2 ns EN-low pulse leaves every

@@ -503,3 +503,16 @@ Gate latch clocked by outb
   to 0.87 V a cycle and compb falls to 0.4 V, so the latch node never passed
   0.22 V and neither clock started. Each latch is now clocked by its own
   mixer and a local inverter, which swing full rail.
+
+Restorer duty at fs, 85 C, at the top of the range (open)
+  With slow PMOS and fast NMOS the latch's rising outputs lag, and CLK's
+  high phase shortens as the period does. At d = 0.8 V (about 2.1 GHz) the
+  duty read, with limiters and loads of 2.0u and 1.5u, 36.6 %; of 2.7u and
+  1.5u, 42.6 %; of 3.5u and 1.5u, 46.5 % (ring extracted, restorer
+  schematic, stiff rails). Wider mixer NMOS stopped the clock at fs_hot and
+  sf_hot, and smaller clock NAND gates, smaller complement inverters or a
+  wider CLK driver moved it by under a point. 4.5u limiters gave 48.8 %
+  but slowed the ring at ss_cold to 1.14 GHz, so 3.5u was kept. Drawn and
+  extracted it reads 43.04 % (core_ring, fs_hot), while the control that
+  gives 1.0 GHz there reads 48.76 %. The lean is left to the duty servo,
+  which acts on both sides' timing.
