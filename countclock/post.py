@@ -30,14 +30,14 @@ WAKE_SETTLED = 1e-3
 # function deck: its last run holds the low test setting at the top of the supply range
 FUNCTION_HIGH_SUPPLY = 1.32
 
-# function deck's enable run: EN drops for 2 ns at 60 ns, falls at 260 ns and rises at 560 ns
+# function deck's enable run: EN drops for 2 ns at 60 ns, falls at 260 ns and rises at 760 ns
 ENABLE_GLITCH = 60e-9
 ENABLE_GLITCH_WINDOW = 200e-9
 ENABLE_OFF = 260e-9
-ENABLE_ON = 560e-9
+ENABLE_ON = 760e-9
 ENABLE_SETTLED = 40e-9
 ENABLE_LAST_PULSE = 60e-9
-ENABLE_STANDBY = 250e-9
+ENABLE_STANDBY = 450e-9
 ENABLE_SHUTDOWN = 100e-9
 ENABLE_STANDBY_WINDOW = 10e-9
 
