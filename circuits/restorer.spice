@@ -60,13 +60,12 @@ xdump6 VDD P6 VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68
 * Each latch side rises late, through the other side and its load PMOS. We average every side
 * with the inverted other side, which cancels that skew so both drivers get edges a half period
 * apart. The interpolator PMOS are wide so that the fighting pairs settle near their midpoint.
-* The complements are small and the CLK driver wide, which centres the duty: 0.68u/0.45u and a
-* 5.4u/2.5u driver read about 1 point low at ss_cold near 1.0 GHz, and 2.7 points low at fs,
-* 85 C at the top of the range.
-xinvap compa outa VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xinvan compa outa VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinvbp compb outb VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xinvbn compb outb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The complements are small, which centres the duty: 0.68u/0.45u read about 0.6 point low at
+* ss_cold near 1.0 GHz (core_ring, extracted).
+xinvap compa outa VDD VDD sg13_lv_pmos w=0.55u l=0.13u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u
+xinvan compa outa VSS VSS sg13_lv_nmos w=0.37u l=0.13u ng=1 as=0.1258p ad=0.1258p ps=1.42u pd=1.42u
+xinvbp compb outb VDD VDD sg13_lv_pmos w=0.55u l=0.13u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u
+xinvbn compb outb VSS VSS sg13_lv_nmos w=0.37u l=0.13u ng=1 as=0.1258p ad=0.1258p ps=1.42u pd=1.42u
 
 * interpolators
 xmixa1p mixa outa VDD VDD sg13_lv_pmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
@@ -123,8 +122,8 @@ xgateap1 gatea mixa VDD VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663
 xgateap2 gatea ena VDD VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u
 xgatean1 gatea mixa gateas VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xgatean2 gateas ena VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xdrvp CLK gatea VDD VDD sg13_lv_pmos w=6.5u l=0.13u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u
-xdrvn CLK gatea VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdrvp CLK gatea VDD VDD sg13_lv_pmos w=5.4u l=0.13u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xdrvn CLK gatea VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * divider driver
 xgatebp1 gateb mixb VDD VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u
