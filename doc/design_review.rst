@@ -478,6 +478,68 @@ of these corners for a single 2 ns low, for a 2 ns low 3 ns after EN rose from a
 100 ns low, and for a 5 ns low, 2 ns high and 2 ns low in a row. The block draws
 under 0.1 uA when idle.
 
+Review of the gated restorer
+----------------------------
+
+The clock gates were first built as planned above, with CKDIV's latch clocked
+by outb and compb. In the whole macro at ss_hot, d = 0.8 V, outb rises for only
+about 60 ps a cycle, so that latch never opened and neither clock started.
+Each latch is now clocked by its own mixer and a local inverter, CKDIV's latch
+takes ENF and CLK's latch takes CKDIV's enable. Because that changes the
+restorer's topology again, the changed plan went to one reviewer who had no
+part in it, with the circuit and stiff-rail decks of the ring and restorer
+(extracted ring, schematic restorer, ENF and ENR driven through 100 ohm). The
+reviewer did not test the wake, the standby current or the 2 ns glitch; the
+function bench covers those at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - A disable cuts the last CLK high phase when the period is longer than
+       T2
+     - ff_hot, d = 0.42 V, period 5.43 ns, T2 = 3.38 ns: ENF falls 54 ps
+       after mixb rises, ENR falls inside the next high phase, and the reset
+       and parking cut it to 0.91 ns against 2.71 ns
+     - moderate
+     - T2 about three times longer (rhigh 0.5u by 66u): T2 is 9.9 ns at
+       ff_hot and 9.3 ns at sf, 1.32 V, 85 C (filter alone, schematic), so
+       the last high phase stays whole down to about 0.1 GHz; the same cases
+       with T2 = 10.1 ns keep 2777 ps against 2710 ps at d = 0.42 V and
+       5198 ps against 5130 ps at d = 0.38 V
+     - the reviewer's disable runs repeated; function_last_pulse at d = 0.62 V
+       at every corner
+   * - CKDIV's latch can go metastable and pass a runt to CLK
+     - tt, d = 0.62 V: ENF falling 23 ps before mixb rises left holdb near
+       0.60 V for 0.6 ns behind a 0.15u/1u keeper, and CLK gave a 107 ps runt
+       (a window of about 0.08 ps, some 5e-5 of disables)
+     - minor
+     - clocked full-size keepers (0.45u/0.3u, on only while the latch is
+       shut), so a latch that shuts on a moving ENF regenerates within a gate
+       delay or two; a stronger always-on keeper stopped the pass gate from
+       writing at every corner and was not kept
+     - core_ring and function benches at every corner
+   * - The mixers do not always overlap high
+     - d = 0.62 V: 3 ps of overlap at tt, 27 and 71 ps at ss_cold, and at
+       fs_hot both mixers are low together for about 6 ps
+     - minor
+     - none: latch B's path from mixb falling to enb moving takes about
+       180 ps at tt, which covers the few picoseconds of common low time
+     - function_last_pulse at every corner
+   * - A cut CKDIV pulse is harmless only if ENR follows
+     - an EN-low pulse longer than T1 and shorter than T1 + T2 closes the
+       gates while ENR stays high
+     - minor
+     - none: a cut CKDIV pulse can move the divided clock's phase by one
+       CKDIV edge, which costs the self-test at most one count, and only
+       when such a pulse comes during a measurement
+     - not run
+
 Repairs after the review of the drawn core
 -------------------------------------------
 
@@ -523,9 +585,10 @@ extracted and the bias, drivers and enable filter as schematics.
    * - Standby current with EN low
      - fixed
      - footers on ENR under both sides' inputs and the parking devices take
-       the restorer to leakage (0.07 uA at ff_hot with EN held low); the
-       rails' shutdown tail still lasts about 200 ns, so standby is read
-       250 ns after EN falls, and the current 100 ns after EN is printed
+       the restorer to leakage (0.07 uA at ff_hot with EN held low); the top
+       pass gate settles on its pre-bias for about 400 ns after EN falls, so
+       standby is read 450 ns after EN falls, and the current 100 ns after
+       EN is printed
      - function_standby at every corner; function bench, schematic, ff_hot:
        10.3 uA 100 ns after EN falls (26.3 uA before); 3.13 uA with EN held
        low, of which the rails draw 2.96 uA

@@ -512,7 +512,29 @@ Restorer duty at fs, 85 C, at the top of the range (open)
   schematic, stiff rails). Wider mixer NMOS stopped the clock at fs_hot and
   sf_hot, and smaller clock NAND gates, smaller complement inverters or a
   wider CLK driver moved it by under a point. 4.5u limiters gave 48.8 %
-  but slowed the ring at ss_cold to 1.14 GHz, so 3.5u was kept. Drawn and
-  extracted it reads 43.04 % (core_ring, fs_hot), while the control that
-  gives 1.0 GHz there reads 48.76 %. The lean is left to the duty servo,
-  which acts on both sides' timing.
+  but slowed the ring at ss_cold to 1.14 GHz, so 3.5u was kept. Smaller
+  complement inverters gained 2.7 points there on the schematic but little
+  once drawn. Drawn and extracted it reads 43.08 % (core_ring, fs_hot),
+  while the control that gives 1.0 GHz there reads 49.50 %. The lean is
+  left to the duty servo, which acts on both sides' timing.
+
+Standby read while the rails still shut down
+  The first standby reading, 100 ns after EN falls, gave 5.45 uA at ss_hot
+  and 10.3 uA at ff_hot (function bench, schematic), against 1.19 and
+  3.13 uA with EN held low from the start. The restorer drew 0.07 uA of it.
+  The rest is the top pass device, whose gate settles on its pre-bias with
+  a time constant near 160 ns after the dump capacitor lifts it, and 250 ns
+  after EN it still read 5.31 uA at ff_hot. The enable run now keeps EN low
+  for 500 ns and reads standby 450 ns after EN falls, and it prints the
+  current at 100 ns beside it.
+
+Second enable delay shorter than a slow clock period
+  With T2 at 3.4 ns (ff_hot), a disable whose ENR fell inside a CLK high
+  phase cut it to 0.91 ns against 2.71 ns (d = 0.42 V, 0.18 GHz, ring and
+  restorer on stiff rails), because the rails stop and the restorer parks
+  on ENR. T2 is now about 10 ns at the fast corners.
+
+Always-on keeper strong enough to regenerate
+  A 0.15u/0.13u keeper, which would have closed the latch's metastable
+  window, fought the pass gate and no clock started at any corner. The
+  keepers are now clocked inverters that only act while the latch is shut.
