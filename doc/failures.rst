@@ -514,8 +514,8 @@ Restorer duty at fs, 85 C, at the top of the range (open)
   wider CLK driver moved it by under a point. 4.5u limiters gave 48.8 %
   but slowed the ring at ss_cold to 1.14 GHz, so 3.5u was kept. Smaller
   complement inverters gained 2.7 points there on the schematic but little
-  once drawn. Drawn and extracted it reads 43.08 % (core_ring, fs_hot),
-  while the control that gives 1.0 GHz there reads 49.50 %. The lean is
+  once drawn. Drawn and extracted it reads 43.54 % (core_ring, fs_hot),
+  while the control that gives 1.0 GHz there reads 49.62 %. The lean is
   left to the duty servo, which acts on both sides' timing.
 
 Standby read while the rails still shut down
@@ -536,5 +536,17 @@ Second enable delay shorter than a slow clock period
 
 Always-on keeper strong enough to regenerate
   A 0.15u/0.13u keeper, which would have closed the latch's metastable
-  window, fought the pass gate and no clock started at any corner. The
-  keepers are now clocked inverters that only act while the latch is shut.
+  window, fought the pass gate and no clock started at any corner.
+
+Gate latch clocked by a near-triangle mixer (open)
+  A clocked full-size keeper, meant to let CKDIV's latch regenerate within a
+  gate delay, stopped both latches from taking ENF in the whole macro at
+  ss_cold, d = 0.8 V (function bench, extracted core): near 1.6 GHz the
+  mixers are near triangles with a low phase of about a quarter period, the
+  local inverter reached only 0.56 V, and the pass gate and the keeper
+  conducted together at mid-level, so holdb stopped near 0.3 V and fell back
+  every cycle. Three squaring inverters in front of the pass gate and keeper
+  did no better: the last one reached only 0.47 V in the mixer's short low
+  phase. Both were taken out, and the weak always-on keepers are back, with
+  the slow regeneration that the review found (open list,
+  restorer_gate_regeneration).
