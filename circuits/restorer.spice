@@ -60,8 +60,8 @@ xdump6 VDD P6 VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68
 * Each latch side rises late, through the other side and its load PMOS. We average every side
 * with the inverted other side, which cancels that skew so both drivers get edges a half period
 * apart. The interpolator PMOS are wide so that the fighting pairs settle near their midpoint.
-* The complements are small and the CLK driver wide, which centres the duty: 0.68u/0.45u and a
-* 5.4u/2.5u driver read about 1 point low at ss_cold near 1.0 GHz (core_ring, extracted).
+* The complements are small, which centres the duty: 0.68u/0.45u read about 0.9 point low at
+* ss_cold near 1.0 GHz (core_ring, extracted).
 xinvap compa outa VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xinvan compa outa VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xinvbp compb outb VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
@@ -78,35 +78,51 @@ xmixb2p mixb compa VDD VDD sg13_lv_pmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p
 xmixb2n mixb compa VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
 * clock gates
-* Each latch is open while its own mixer is low. CKDIV's latch takes ENF and CLK's latch takes
-* CKDIV's enable, which moves only while CLK is high, so no CLK high phase is cut. Both reset
-* while ENR is low, and the parked restorer then starts CKDIV on its second edge and CLK on its
-* third. The pass gates sit on the raw mixer, whose low phase is short and shallow at the top of
-* the range at ss_cold, so the keepers must stay weak: clocked full-size keepers fought the pass
-* gate at mid-level there and the latch never took ENF. A weak keeper regenerates slowly, so an
-* ENF edge within about 0.1 ps of the latch shutting can leave holdb near mid-rail and pass a
-* runt to CLK.
-xclkbn mixbn mixb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xclkbp mixbn mixb VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xtgbn holdb mixbn ENF VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xtgbp holdb mixb ENF VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Each latch is open while its own mixer is low, so its enable only moves while its clock is low.
+* Three inverters square the mixer for the pass gate and the keeper. At the top of the range at
+* ss_cold the mixers are near triangles, and a pass gate and clocked keeper on the raw mixer
+* fought at mid-level, so the latch never took ENF.
+* CKDIV's latch takes ENF, CLK's latch takes CKDIV's enable. mixb is low only inside mixa's high
+* phase, so CLK's latch never sees its input move and CLK's edges are never cut. Both latches
+* reset while ENR is low; the parked restorer then starts CKDIV on its second edge and CLK on its
+* third. An ENF edge within a gate delay of mixb rising can still cut a CKDIV pulse, which the
+* divider reset that follows on ENR makes harmless. The keepers are clocked, full-size inverters,
+* so a latch that shuts on a moving ENF regenerates within a gate delay or two. With always-on
+* weak keepers, an ENF edge 23 ps before mixb rose at tt left holdb near mid-rail for 0.6 ns and
+* passed a runt to CLK.
+xclkbn mixbn mixb VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ sized as a load on the mixer, which centres the duty
+xclkbp mixbn mixb VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xsqb1n mixbp mixbn VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xsqb1p mixbp mixbn VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xsqb2n mixbq mixbp VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsqb2p mixbq mixbp VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xtgbn holdb mixbq ENF VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xtgbp holdb mixbp ENF VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xlatbn holdbn holdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xlatbp holdbn holdb VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xkeepbn holdb holdbn VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak, so the pass gate and the reset win
-xkeepbp holdb holdbn VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xresetb holdb ENRB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkeepbn keepbn holdbn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkcbn holdb mixbp keepbn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ keeper on only while the latch is shut
+xkeepbp keepbp holdbn VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xkcbp holdb mixbq keepbp VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xresetb holdb ENRB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ wins over the keeper's stacked PMOS
 xenbn enb holdbn VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xenbp enb holdbn VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
-xclkan mixan mixa VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xclkap mixan mixa VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xtgan holda mixan enb VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xtgap holda mixa enb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xclkan mixan mixa VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ sized as a load on the mixer, which centres the duty
+xclkap mixan mixa VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xsqa1n mixap mixan VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xsqa1p mixap mixan VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xsqa2n mixaq mixap VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsqa2p mixaq mixap VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xtgan holda mixaq enb VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xtgap holda mixap enb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xlatan holdan holda VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xlatap holdan holda VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xkeepan holda holdan VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak, so the pass gate and the reset win
-xkeepap holda holdan VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xreseta holda ENRB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkeepan keepan holdan VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkcan holda mixap keepan VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ keeper on only while the latch is shut
+xkeepap keepap holdan VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xkcap holda mixaq keepap VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xreseta holda ENRB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ wins over the keeper's stacked PMOS
 xenan ena holdan VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xenap ena holdan VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
@@ -117,8 +133,8 @@ xgateap1 gatea mixa VDD VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663
 xgateap2 gatea ena VDD VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u
 xgatean1 gatea mixa gateas VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xgatean2 gateas ena VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xdrvp CLK gatea VDD VDD sg13_lv_pmos w=6.5u l=0.13u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u
-xdrvn CLK gatea VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdrvp CLK gatea VDD VDD sg13_lv_pmos w=5.4u l=0.13u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xdrvn CLK gatea VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * divider driver
 xgatebp1 gateb mixb VDD VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u

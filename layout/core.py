@@ -527,7 +527,8 @@ def restorer():
     feet = {"a": Row(split("xfoota", 2)), "b": Row(split("xfootb", 2))}
     # clock-gate latch, pass gate and parking of each side, in the order of their strip
     gate_slots = {side: [(None, f"xreset{side}")] + [(f"x{stage}{side}p", f"x{stage}{side}n")
-                                                     for stage in ("keep", "lat", "en", "clk", "tg")] + [park]
+                                                     for stage in ("kc", "keep", "lat", "en", "clk")]
+                  + [(f"xsq{side}{stage}p", f"xsq{side}{stage}n") for stage in (1, 2)] + [(f"xtg{side}p", f"xtg{side}n"), park]
                   for side, park in (("a", ("xparka", "xparkda")), ("b", ("xparkdb", "xparkb")))}
     gate_devices = {name: finger(name) for slots in gate_slots.values() for slot in slots for name in slot if name}
     if table:
@@ -742,8 +743,8 @@ def restorer():
     # The two strips are alike, so mixa and mixb, and outa and outb, reach identical tracks
     # through risers of equal length from mirrored gaps between the core's columns, with the same
     # neighbours on both sides. ENRB and enb cross to the other side in the middle.
-    gate_tracks = {"a": ["holda", "ENRB", "ena enb", "ENR", "mixan holdan", "mixa", "outa"],
-                   "b": ["holdb", "ENRB", "enb", "ENF", "mixbn holdbn", "mixb", "outb"]}
+    gate_tracks = {"a": ["keepan", "holda", "ENRB", "ena enb", "ENR", "keepap", "mixan", "mixap", "mixaq", "holdan", "mixa", "outa"],
+                   "b": ["keepbn", "holdb", "ENRB", "enb", "ENF", "keepbp", "mixbn", "mixbp", "mixbq", "holdbn", "mixb", "outb"]}
 
     def gate_strip(side, landings=None):
         return draw(f"restorer_gate_{side}", gate_devices.values(), Slots(gate_slots[side], ports=[]),
