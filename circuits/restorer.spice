@@ -78,18 +78,14 @@ xmixb2p mixb compa VDD VDD sg13_lv_pmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p
 xmixb2n mixb compa VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
 * clock gates
-* Each latch is open while its own mixer is low, so its enable only moves while its clock is low.
-* Three inverters square the mixer for the pass gate and the keeper. At the top of the range at
-* ss_cold the mixers are near triangles, and a pass gate and clocked keeper on the raw mixer
-* fought at mid-level, so the latch never took ENF.
-* CKDIV's latch takes ENF, CLK's latch takes CKDIV's enable. mixb is low only inside mixa's high
-* phase, so CLK's latch never sees its input move and CLK's edges are never cut. Both latches
-* reset while ENR is low; the parked restorer then starts CKDIV on its second edge and CLK on its
-* third. An ENF edge within a gate delay of mixb rising can still cut a CKDIV pulse, which the
-* divider reset that follows on ENR makes harmless. The keepers are clocked, full-size inverters,
-* so a latch that shuts on a moving ENF regenerates within a gate delay or two. With always-on
-* weak keepers, an ENF edge 23 ps before mixb rose at tt left holdb near mid-rail for 0.6 ns and
-* passed a runt to CLK.
+* Each latch is open while its own mixer is low. CKDIV's latch takes ENF and CLK's latch takes
+* CKDIV's enable, which moves only while CLK is high, so no CLK high phase is cut. Both reset
+* while ENR is low, and the parked restorer then starts CKDIV on its second edge and CLK on its
+* third. The mixers are near triangles at the top of the range at ss_cold, so three inverters
+* square them for the pass gates and the clocked keepers, and the last two are sized for their
+* wiring. On the raw mixer the pass gate and keeper fought at mid-level there, and the latch
+* never took ENF. An always-on weak keeper instead left holdb near mid-rail for 0.6 ns after an
+* ENF edge 23 ps before mixb rose (tt), and CLK gave a runt.
 xclkbn mixbn mixb VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ sized as a load on the mixer, which centres the duty
 xclkbp mixbn mixb VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
 xsqb1n mixbp mixbn VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u

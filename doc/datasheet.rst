@@ -581,7 +581,7 @@ against their schematics (signoff/core.toml). Their extracted netlists
        end, so every node has the same wire length and neighbours at the same
        pitch (5.2 to 5.4 fF a node)
    * - restorer
-     - 844.9 um2
+     - 1253.2 um2
      - the two sides mirrored about the middle of the row, tap dummies closing
        the row ends, the input footers under the row, and the two clock-gate
        latches with the parking devices in two strips over the VDD taps, side
@@ -608,44 +608,44 @@ search (core_ring bench, extracted core).
      - Duty at 1.0 GHz
    * - tt
      - 1.947 GHz
-     - 51.23 %
+     - 51.46 %
      - 0.681 V
-     - 51.14 %
+     - 51.28 %
    * - ss_cold
-     - 1.256 GHz
-     - 50.71 %
+     - 1.257 GHz
+     - 50.85 %
      - 0.765 V
-     - 50.53 %
+     - 50.80 %
    * - ss_hot
      - 1.520 GHz
-     - 49.54 %
+     - 49.42 %
      - 0.723 V
-     - 51.47 %
+     - 51.75 %
    * - ff_hot
      - 2.898 GHz
-     - 50.53 %
+     - 51.09 %
      - 0.579 V
-     - 50.73 %
+     - 50.90 %
    * - fs, 1.08 V, 85 C
      - 2.109 GHz
-     - 43.54 % (open)
+     - 42.19 % (open)
      - 0.649 V
      - 49.62 %
    * - sf, 1.08 V, 85 C
      - 2.118 GHz
-     - 53.08 %
+     - 54.03 %
      - 0.659 V
-     - 53.36 %
+     - 53.90 %
    * - ff, 1.08 V, 85 C
      - 2.918 GHz
-     - 47.56 %
+     - 47.20 %
      - 0.579 V
-     - 51.39 %
+     - 51.67 %
 
-CLK swings 100 % of VDD per cycle at d = 0.8 V and at 1.0 GHz at every one
-of these corners. With slow PMOS the restorer's latch outputs rise late, so
-at fs, 85 C the duty at the top of the control range, twice the span's top,
-falls to 43.54 %; it is on the open list.
+CLK swings at least 98.7 % of VDD per cycle at d = 0.8 V and 100 % at
+1.0 GHz at every one of these corners. With slow PMOS the restorer's latch
+outputs rise late, so at fs, 85 C the duty at the top of the control range,
+twice the span's top, falls to 42.19 %; it is on the open list.
 
 .. image:: core_layout.png
 

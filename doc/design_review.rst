@@ -465,7 +465,7 @@ The plan was changed for each before the restorer was redrawn.
        three input NMOS moves the duty from 50.26 to 48.32 % at ss_hot
      - minor
      - a footer under each side's inputs at twice that side's input width;
-       the duty at 1.0 GHz reads 50.53 to 51.47 % at the four locked corners
+       the duty at 1.0 GHz reads 50.80 to 51.75 % at the four locked corners
        (core_ring, extracted)
      - core_ring duty rows, duty rows with 20 samples
 
@@ -490,7 +490,9 @@ restorer's topology again, the changed plan went to one reviewer who had no
 part in it, with the circuit and stiff-rail decks of the ring and restorer
 (extracted ring, schematic restorer, ENF and ENR driven through 100 ohm). The
 reviewer did not test the wake, the standby current or the 2 ns glitch; the
-function bench covers those at every corner.
+function bench covers those at every corner. The repair of the second
+finding then met the near-triangle mixers at ss_cold, so each latch now takes
+its clock through three squaring inverters sized for their wiring.
 
 .. list-table::
    :header-rows: 1
@@ -519,13 +521,13 @@ function bench covers those at every corner.
        0.60 V for 0.6 ns behind a 0.15u/1u keeper, and CLK gave a 107 ps runt
        (a window of about 0.08 ps, some 5e-5 of disables)
      - minor
-     - open: clocked full-size keepers stopped the latches from taking ENF
-       at ss_cold, d = 0.8 V, where the mixers are near triangles, both on the
-       raw mixer and behind three squaring inverters, and a stronger
-       always-on keeper stopped them at every corner; the weak keepers stay
-       until the latches get full-swing clocks of near 50 % duty, for example
-       from outa
-     - open list, restorer_gate_regeneration
+     - clocked full-size keepers, on only while the latch is shut, behind
+       three inverters that square the mixer for the pass gate and keeper;
+       on the raw mixer the keeper fought the pass gate at mid-level at
+       ss_cold, d = 0.8 V, and a stronger always-on keeper stopped the latch
+       at every corner
+     - core_ring at seven corners; function bench from an operating point at
+       ss_cold, d = 0.8 V
    * - The mixers do not always overlap high
      - d = 0.62 V: 3 ps of overlap at tt, 27 and 71 ps at ss_cold, and at
        fs_hot both mixers are low together for about 6 ps
@@ -564,9 +566,10 @@ extracted and the bias, drivers and enable filter as schematics.
      - limiters of 3.5u and loads of 1.5u (0.75u before); fs_hot, sf_hot
        and ff_hot_low are corners of the core configuration, with core_ring
        rows at d = 0.8 V and at the control that gives 1.0 GHz. The duty at
-       d = 0.8 V, 2.11 GHz, reads 43.54 % at fs_hot (open list)
-     - core_ring at seven corners (extracted): swing 100 % at d = 0.8 V and
-       at 1.0 GHz; duty at 1.0 GHz 49.62 % (fs_hot) to 53.36 % (sf_hot)
+       d = 0.8 V, 2.11 GHz, reads 42.19 % at fs_hot (open list)
+     - core_ring at seven corners (extracted): swing at least 98.7 % at
+       d = 0.8 V and 100 % at 1.0 GHz; duty at 1.0 GHz 49.62 % (fs_hot) to
+       53.90 % (sf_hot)
    * - Duty centred near 50 % with a smaller spread, held by two 3-sigma rows
      - moved to the duty servo
      - the duty bench reads settled duty from preset rails, and its top

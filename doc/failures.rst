@@ -514,7 +514,7 @@ Restorer duty at fs, 85 C, at the top of the range (open)
   wider CLK driver moved it by under a point. 4.5u limiters gave 48.8 %
   but slowed the ring at ss_cold to 1.14 GHz, so 3.5u was kept. Smaller
   complement inverters gained 2.7 points there on the schematic but little
-  once drawn. Drawn and extracted it reads 43.54 % (core_ring, fs_hot),
+  once drawn. Drawn and extracted it reads 42.19 % (core_ring, fs_hot),
   while the control that gives 1.0 GHz there reads 49.62 %. The lean is
   left to the duty servo, which acts on both sides' timing.
 
@@ -536,17 +536,22 @@ Second enable delay shorter than a slow clock period
 
 Always-on keeper strong enough to regenerate
   A 0.15u/0.13u keeper, which would have closed the latch's metastable
-  window, fought the pass gate and no clock started at any corner.
+  window, fought the pass gate and no clock started at any corner. The
+  keepers are now clocked inverters that only act while the latch is shut.
 
-Gate latch clocked by a near-triangle mixer (open)
+Gate latch clocked by a near-triangle mixer
   A clocked full-size keeper, meant to let CKDIV's latch regenerate within a
   gate delay, stopped both latches from taking ENF in the whole macro at
   ss_cold, d = 0.8 V (function bench, extracted core): near 1.6 GHz the
-  mixers are near triangles with a low phase of about a quarter period, the
-  local inverter reached only 0.56 V, and the pass gate and the keeper
+  mixers are near triangles with a low phase of about a third of a period,
+  the local inverter reached only 0.56 V, and the pass gate and the keeper
   conducted together at mid-level, so holdb stopped near 0.3 V and fell back
-  every cycle. Three squaring inverters in front of the pass gate and keeper
-  did no better: the last one reached only 0.47 V in the mixer's short low
-  phase. Both were taken out, and the weak always-on keepers are back, with
-  the slow regeneration that the review found (open list,
-  restorer_gate_regeneration).
+  every cycle. The weak always-on keepers did no better there from an
+  operating point (no TOUT edge in 80 ns). Three squaring inverters of 0.3u
+  and 0.45u worked on the schematic, but once drawn the last one reached
+  only 0.47 V in the mixer's short low phase. Clocks taken from outa, which
+  swings full with even phases, arrived half a period late once drawn,
+  behind the wiring to both strips, and stopped the clock at every corner at
+  d = 0.8 V. The squaring inverters are now 0.8u/1.2u and 1.0u/1.5u, and
+  the whole macro at ss_cold from an operating point starts CLK 4.3 ns into
+  the run (extracted restorer).
