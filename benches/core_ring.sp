@@ -21,7 +21,7 @@ crail rtop rbot 0.5p
 
 * blocks under test
 xring rtop rbot vmidn 0 p1 p2 p3 p4 p5 p6 p7 ring
-xrest vdd 0 en en 0 p1 p2 p3 p4 p5 p6 p7 clk ckdiv restorer
+xrest vdd 0 en p1 p2 p3 p4 p5 p6 p7 clk ckdiv restorer
 cclk clk 0 50f
 xdiv vdd 0 en ckdiv q tspc_div2
 

@@ -39,21 +39,21 @@ crail rtop rbot 0.5p
 * mismatch everywhere
 xfilt1 top bot mid rtop1 rbot1 mid1 railfilter
 xring1 rtop1 rbot1 mid1 0 a1 a2 a3 a4 a5 a6 a7 ring
-xrest1 vdd 0 en en 0 a1 a2 a3 a4 a5 a6 a7 clk_both div1 restorer
+xrest1 vdd 0 en a1 a2 a3 a4 a5 a6 a7 clk_both div1 restorer
 cclk1 clk_both 0 50f
 cdiv1 div1 0 5f
 
 * restorer mismatch only
 xfilt2 top bot mid rtop2 rbot2 mid2 railfilter
 xring2 rtop2 rbot2 mid2 0 b1 b2 b3 b4 b5 b6 b7 ring_nominal
-xrest2 vdd 0 en en 0 b1 b2 b3 b4 b5 b6 b7 clk_restorer div2 restorer
+xrest2 vdd 0 en b1 b2 b3 b4 b5 b6 b7 clk_restorer div2 restorer
 cclk2 clk_restorer 0 50f
 cdiv2 div2 0 5f
 
 * ring mismatch only
 xfilt3 top bot mid rtop3 rbot3 mid3 railfilter
 xring3 rtop3 rbot3 mid3 0 c1 c2 c3 c4 c5 c6 c7 ring
-xrest3 vdd 0 en en 0 c1 c2 c3 c4 c5 c6 c7 clk_ring div3 restorer_nominal
+xrest3 vdd 0 en c1 c2 c3 c4 c5 c6 c7 clk_ring div3 restorer_nominal
 cclk3 clk_ring 0 50f
 cdiv3 div3 0 5f
 

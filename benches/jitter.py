@@ -113,7 +113,7 @@ rbot bot rbot 10
 ctop rtop 0 2p
 cbot rbot 0 2p
 xring rtop rbot vmidn 0 p1 p2 p3 p4 p5 p6 p7 ring
-xrest vdd 0 vdd vdd 0 p1 p2 p3 p4 p5 p6 p7 clk ckdiv restorer
+xrest vdd 0 vdd p1 p2 p3 p4 p5 p6 p7 clk ckdiv restorer
 cclk clk 0 50f
 cdiv ckdiv 0 5f
 .ic v(p1)={VMID + d / 2} v(p2)={VMID - d / 2} v(p3)={VMID + d / 2} v(p4)={VMID - d / 2}

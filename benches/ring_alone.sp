@@ -29,7 +29,7 @@ crail rtop rbot 0.5p
 
 * circuit under test
 xring rtop rbot vmidn 0 p1 p2 p3 p4 p5 p6 p7 ring
-xrest vdd 0 en en 0 p1 p2 p3 p4 p5 p6 p7 clk ckdiv restorer
+xrest vdd 0 en p1 p2 p3 p4 p5 p6 p7 clk ckdiv restorer
 cclk clk 0 50f
 cdiv ckdiv 0 5f
 

@@ -30,7 +30,7 @@ ctopc RTOPC 0 2p
 cbotc RBOTC 0 2p
 cxc RTOPC RBOTC 0.5p
 xringc RTOPC RBOTC VMIDS 0 PC1 PC2 PC3 PC4 PC5 PC6 PC7 ring
-xrestc VDD 0 VDD VDD 0 PC1 PC2 PC3 PC4 PC5 PC6 PC7 CLKC CKDIVC restorer
+xrestc VDD 0 VDD PC1 PC2 PC3 PC4 PC5 PC6 PC7 CLKC CKDIVC restorer
 cclkc CLKC 0 50f
 cdivc CKDIVC 0 5f
 vunit TOPC UNITD 0

@@ -44,7 +44,7 @@ xen VDD VSS EN ENF ENR ENRB enable
 
 * ring and restorer
 xring RTOP RBOT VMID VSS P1 P2 P3 P4 P5 P6 P7 ring
-xrest VDD VSS ENF ENR ENRB P1 P2 P3 P4 P5 P6 P7 CLK CKDIV restorer
+xrest VDD VSS ENF P1 P2 P3 P4 P5 P6 P7 CLK CKDIV restorer
 
 * divide by eight
 xdiv1 VDD VSS ENR CKDIV CLK2 tspc_div2

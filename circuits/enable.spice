@@ -11,11 +11,10 @@ xr1 ENX N1 VSS rhigh w=0.5u l=22u b=0  $ 60 kohm; 3.6 ns at the fastest crossing
 xc1 N1 VSS cap_cmim w=8u l=8u  $ 0.1 pF
 xd1 D1 N1 VDD VSS sg13g2_inv_1
 
-* second delay, D1 falling to D2 falling in about 10 ns more
+* second delay, D1 falling to D2 falling in about 4 ns more
 * The clock gates take ENF and close on the clock's next low phase. The rails, bias and parking
-* follow ENR only after that, so the ring never stops under a high clock phase. At 3.4 ns this
-* delay cut the last CLK high phase at ff_hot whenever the period was longer, below 0.3 GHz.
-xr2 D1 N2 VSS rhigh w=0.5u l=66u b=0  $ 180 kohm, so T2 outlasts a clock period down to about 0.1 GHz
+* follow ENR only after that, so the ring never stops under a high clock phase.
+xr2 D1 N2 VSS rhigh w=0.5u l=22u b=0  $ 60 kohm
 xc2 N2 VSS cap_cmim w=8u l=8u  $ 0.1 pF
 xd2 N2X N2 VDD VSS sg13g2_inv_1
 xd2b D2 N2X VDD VSS sg13g2_inv_1

@@ -41,7 +41,7 @@ RAIL_RESISTANCE = 10.0
 # the ring, restorer and divider on bench rails, loaded as in the macro
 BLOCKS = """* blocks, loaded as in the macro
 xring rtop rbot vmid 0 p1 p2 p3 p4 p5 p6 p7 ring
-xrest vdd 0 en en 0 p1 p2 p3 p4 p5 p6 p7 clk ckdiv restorer
+xrest vdd 0 en p1 p2 p3 p4 p5 p6 p7 clk ckdiv restorer
 cclk clk 0 50f
 xwckdiv ckdiv 0 cparasitic c=5f
 xdiv1 vdd 0 en ckdiv clk2 tspc_div2
@@ -60,7 +60,7 @@ BLOCK_SPREAD = 0.016
 # low test setting (0.29 to 0.31 GHz), whose periods at ss_cold, a little long,
 # seed the block runs
 DUTY_START = 250e-9
-DUTY_SETTINGS = (("span", 0.76, 1.05e-9), ("low", 0.62, 3.6e-9))
+DUTY_SETTINGS = (("span", 0.745, 1.05e-9), ("low", 0.62, 3.6e-9))
 
 
 def signoff_environment():

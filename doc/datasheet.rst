@@ -39,54 +39,43 @@ glitch that follows soon after another EN edge is filtered as fully.
 .. list-table::
    :header-rows: 1
 
-   * - Enable filter (schematic, filter alone, EN through 100 ohm, ENR into 80 fF)
+   * - Enable filter (schematic, filter alone, EN through 100 ohm)
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
      - sf, 1.32 V, 85 C
    * - T1, EN falling to ENF falling
-     - 6.13 ns
-     - 10.33 ns
-     - 7.84 ns
-     - 3.61 ns
-     - 3.92 ns
+     - 6.33 ns
+     - 11.07 ns
+     - 8.32 ns
+     - 3.71 ns
+     - 4.05 ns
    * - T1 + T2, EN falling to ENR falling
-     - 22.53 ns
-     - 36.08 ns
-     - 27.74 ns
-     - 13.50 ns
-     - 13.26 ns
+     - 11.92 ns
+     - 19.95 ns
+     - 15.23 ns
+     - 7.09 ns
+     - 7.28 ns
 
-An EN-low pulse shorter than T1 (3.6 ns at the fastest corner) reaches
+An EN-low pulse shorter than T1 (3.7 ns at the fastest corner) reaches
 neither output. A longer one is a disable. CLK keeps running for T1 after EN
-falls and up to a period more, so up to about 11 more cycles at ss_cold, and
-the counters must not take the last few CLK cycles after EN falls as part of
-a conversion.
-
-CLK and CKDIV each pass through a clock gate in the restorer. A gate is a
-latch that is open only while its own clock is low, followed by the NAND gate
-into the driver, so its enable can only change while the clock is low.
-CKDIV's latch takes ENF, and CLK's latch takes CKDIV's enable, which moves
-only while CLK is high and CLK's latch is shut. When ENF falls, CKDIV stops
-after a whole high phase and CLK after the next whole high phase. T2 is
-longer than the clock period down to about 0.1 GHz, so the rails never stop
-under a high phase that the gates have let through.
+falls, so up to about 11 more cycles at ss_cold, and the counters must not
+take the last few CLK cycles after EN falls as part of a conversion.
 
 While ENR is low the bias and both drivers are off, a CMOS switch shorts RTOP
 to RBOT so the ring stops at once, a second one holds the rails on VMID so
 that the drivers start from d = 0, the top pass gate is held one threshold
 under VDD by a replica so that it conducts as soon as the loop starts, every
-divider stage is reset (Q low), and both clock gates are reset. The restorer
-is parked with its inputs' footers off, one latch output pulled high and the
-other low, so it draws only leakage and both clocks are low. When ENR falls, a
+divider stage is reset (Q low), and CLK is held low. When ENR falls, a
 capacitor charged to VDD is dumped onto the top pass gate, which turns the
 pass device off within about 5 ns. TEST high routes CLK/8 to TOUT; TEST low
 holds TOUT low.
 
-After a wake, the parked restorer first toggles once the ring swings far
-enough. CKDIV rises on its second edge and CLK on its third, so no clock edge
-comes before the ring's first full-swing cycle.
+The restorer still gates CLK with ENF through a plain NAND gate, not a clock
+gate, so the high phase in progress when ENF falls can be cut short, and its
+latch decides whether CLK rises as EN rises, before the ring runs. Both are
+open (Not yet met).
 
 Pins
 ----
@@ -581,71 +570,12 @@ against their schematics (signoff/core.toml). Their extracted netlists
        end, so every node has the same wire length and neighbours at the same
        pitch (5.2 to 5.4 fF a node)
    * - restorer
-     - 1253.2 um2
+     - 229.9 um2
      - the two sides mirrored about the middle of the row, tap dummies closing
-       the row ends, the input footers under the row, and the two clock-gate
-       latches with the parking devices in two strips over the VDD taps, side
-       B mirroring side A, so that outa and outb and mixa and mixb reach
-       alike tracks through risers of equal length
+       the row ends
    * - tspc_div2
      - 148.8 um2
      - one PMOS row over one NMOS row
-
-The core signs off on its own configuration at seven corners: the four of
-the macro and fs, sf and ff at 85 C and 1.08 V, where the restorer must
-follow the ring's top with unequal or fast devices at the low supply. Each
-corner runs the ring, restorer and first divider stage on stiff bench rails
-at d = 0.8 V and at the control that gives 1.0 GHz, found by a regula falsi
-search (core_ring bench, extracted core).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - CLK at d = 0.8 V
-     - Duty at d = 0.8 V
-     - d for 1.0 GHz
-     - Duty at 1.0 GHz
-   * - tt
-     - 1.947 GHz
-     - 51.46 %
-     - 0.681 V
-     - 51.28 %
-   * - ss_cold
-     - 1.257 GHz
-     - 50.85 %
-     - 0.765 V
-     - 50.80 %
-   * - ss_hot
-     - 1.520 GHz
-     - 49.42 %
-     - 0.723 V
-     - 51.75 %
-   * - ff_hot
-     - 2.898 GHz
-     - 51.09 %
-     - 0.579 V
-     - 50.90 %
-   * - fs, 1.08 V, 85 C
-     - 2.109 GHz
-     - 42.19 % (open)
-     - 0.649 V
-     - 49.62 %
-   * - sf, 1.08 V, 85 C
-     - 2.118 GHz
-     - 54.03 %
-     - 0.659 V
-     - 53.90 %
-   * - ff, 1.08 V, 85 C
-     - 2.918 GHz
-     - 47.20 %
-     - 0.579 V
-     - 51.67 %
-
-CLK swings at least 98.7 % of VDD per cycle at d = 0.8 V and 100 % at
-1.0 GHz at every one of these corners. With slow PMOS the restorer's latch
-outputs rise late, so at fs, 85 C the duty at the top of the control range,
-twice the span's top, falls to 42.19 %; it is on the open list.
 
 .. image:: core_layout.png
 

@@ -4,7 +4,6 @@ import os
 import subprocess
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import gdstk
 
@@ -127,15 +126,13 @@ class Drawing:
         library.write_gds(str(OUT / f"{self.cell.name}.gds"))
 
 
-def draw(name, devices, slots, tracks, rails, pitch=TRACK_PITCH, landings=None, write=True):
+def draw(name, devices, slots, tracks, rails, pitch=TRACK_PITCH):
     """Place slots of one PMOS over one NMOS, with the signal tracks on Metal3 between the rows.
 
     PMOS terminals reach their tracks on Metal2 from above and NMOS terminals on Metal4 from
     below, so a slot may hold any pair. A terminal that the PMOS and NMOS of a slot share is
     one Metal2 column across the whole channel. Nets named together in one entry of tracks
-    share a track height and must not overlap. Landings stretch tracks to points where wires
-    from outside arrive. Without write the strip is returned unlabelled, for placing in another
-    cell.
+    share a track height and must not overlap.
     """
     drawing = Drawing(name)
     devices = {device.name: device for device in devices}
@@ -199,15 +196,8 @@ def draw(name, devices, slots, tracks, rails, pitch=TRACK_PITCH, landings=None, 
                 drawing.rect(GATPOLY, at(gate[0]), inner(device.kind, -0.53), at(gate[2]), inner(device.kind, -0.10))
             drawing.rect(CONT, at(-0.43), pad - 0.08, at(-0.27), pad + 0.08)
             drawing.rect(METAL1, at(-0.51), pad - 0.16, at(-0.19), pad + 0.16)
-            if device.g == rail:
-                # dummy gate tied on Metal1 to its own source, which must be the left stripe
-                source = device.stripes[0][1]
-                if nets[0] != rail:
-                    sys.exit(f"{name}: {device.name} has its gate on {rail} but not its left stripe")
-                drawing.rect(METAL1, at(-0.51), pad, at(source[2]), inner(device.kind, 0.1))
-            else:
-                drawing.via(VIA1, at(-0.35), pad)
-                ends.setdefault(-0.35, {})[device.kind] = (device.g, pad)
+            drawing.via(VIA1, at(-0.35), pad)
+            ends.setdefault(-0.35, {})[device.kind] = (device.g, pad)
 
             # stripes to the rail or to a column
             for (centre, stripe), net in zip(device.stripes, nets):
@@ -252,8 +242,6 @@ def draw(name, devices, slots, tracks, rails, pitch=TRACK_PITCH, landings=None, 
     # tracks
     left = -0.4
     right += 0.2
-    for net, points in (landings or {}).items():
-        reach[net] += points
     ends = {}
     for net, y in track_y.items():
         if not reach[net]:
@@ -275,10 +263,6 @@ def draw(name, devices, slots, tracks, rails, pitch=TRACK_PITCH, landings=None, 
         drawing.rect(METAL1, left, ptap_bottom + 0.99, right, nrail[0] + 0.01)
     drawing.rect(NWELL, left - 0.24, bottom_p - 0.31, right + 0.24, ntap_bottom + 1.24)
     drawing.rect(PSD, left, bottom_p - 0.30, right, bottom_p + wp + 0.30)
-
-    if not write:
-        return SimpleNamespace(drawing=drawing, track_y=track_y, ends=ends, left=left, right=right,
-                               ntap_bottom=ntap_bottom)
 
     # ports
     labelled = {}
@@ -492,8 +476,8 @@ def restorer():
     # the middle of the row and no inverting neighbour at the sides.
     levels = {"outb": 1, "compb": 2, "compa": 2, "mixa": 3, "P7": 3, "P2": 3, "mixb": 3, "gatea": 4, "outa": 4,
               "gateb": 4}
-    # Metal3 tracks couple over more than a micrometre, so outb and the enables run on Metal2.
-    low_tracks = {"outb", "ena", "enb"}
+    # Metal3 tracks couple over more than a micrometre, so outb and the enable run on Metal2.
+    low_tracks = {"outb", "EN"}
     # The two taps of side B join their dummies on Metal1 (P2, the side that sets the duty cycle,
     # beside its dummy) and on Metal2 above it (P7).
     bridged = {"P2": METAL1, "P7": METAL2}
@@ -524,13 +508,6 @@ def restorer():
         "drive_b": (Row(drive_b[0]), Row(drive_b[1]), [head_a, ("link", "pn"), head_b]),
         "end_b": (pair("xdump5", "xdump6"), pair("xdum5", "xdum6"), [head_a, None, head_b]),
     }
-    feet = {"a": Row(split("xfoota", 2)), "b": Row(split("xfootb", 2))}
-    # clock-gate latch, pass gate and parking of each side, in the order of their strip
-    gate_slots = {side: [(None, f"xreset{side}")] + [(f"x{stage}{side}p", f"x{stage}{side}n")
-                                                     for stage in ("kc", "keep", "lat", "en", "clk")]
-                  + [(f"xsq{side}{stage}p", f"xsq{side}{stage}n") for stage in (1, 2)] + [(f"xtg{side}p", f"xtg{side}n"), park]
-                  for side, park in (("a", ("xparka", "xparkda")), ("b", ("xparkdb", "xparkb")))}
-    gate_devices = {name: finger(name) for slots in gate_slots.values() for slot in slots for name in slot if name}
     if table:
         sys.exit(f"restorer: {', '.join(table)} not placed")
     extra_heads = {"load_b": [(0, 0)]}
@@ -686,7 +663,7 @@ def restorer():
     for net, xs in stacks.items():
         if net in bridged:
             continue
-        y = enable_y if net in ("ena", "enb") else level_y(levels[net])
+        y = enable_y if net == "EN" else level_y(levels[net])
         start, stop = min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.6)
         for other, (other_y, other_start, other_stop) in spans.items():
             if other_y == y and start < other_stop + 0.3 and other_start < stop + 0.3:
@@ -694,142 +671,18 @@ def restorer():
         spans[net] = (y, start, stop)
         layer = METAL2 if net in low_tracks else METAL3
         drawing.rect(layer, start, y - 0.1, stop, y + 0.1)
-
-    left, right = -0.5, x + 0.3
-
-    def lift(x, y):
-        """Metal2 to a Metal3 landing."""
-        drawing.via(VIA2, x, y)
-        drawing.rect(METAL3, x - 0.25, y - 0.145, x + 0.25, y + 0.145)
-
-    def riser(x, y0, y1):
-        """Metal4 between two points on Metal3."""
-        drawing.rect(METAL4, x - 0.1, min(y0, y1) - 0.145, x + 0.1, max(y0, y1) + 0.145)
-        drawing.via(VIA3, x, y0)
-        drawing.via(VIA3, x, y1)
-
-    # footers under the VSS taps, dropped to the input sources on Metal2
-    # Footer A has foota on its middle stripe under the source of MNA, footer B has VSS on its
-    # middle stripe and footb on the outer ones under the two sources of side B.
-    foot_top = ptap_bottom - 0.5
-    foot_gate = foot_top - max(row.height for row in feet.values()) - 0.51
-    drop = channel_bottom - 0.435
-    for side, row in feet.items():
-        origin = placed[f"input_{side}"][1] - row.anchor
-        base = foot_top - row.height
-        row.place(drawing, origin, base)
-        stripes = [origin + centre for centre in row.stripes]
-        drains, sources = (stripes[1:2], stripes[::2]) if side == "a" else (stripes[::2], stripes[1:2])
-        for sx in drains:
-            for y in (base + row.height / 2, drop):
-                drawing.rect(METAL1, sx - 0.145, y - 0.145, sx + 0.145, y + 0.145)
-                drawing.via(VIA1, sx, y)
-            drawing.rect(METAL2, sx - 0.1, base + row.height / 2 - 0.145, sx + 0.1, drop + 0.145)
-        if len(drains) > 1:
-            drawing.rect(METAL2, drains[0], base + row.height / 2 - 0.1, drains[-1], base + row.height / 2 + 0.1)
-        for sx in sources:
-            drawing.rect(METAL1, sx - 0.08, foot_top - 0.1, sx + 0.08, ptap_bottom + 0.01)
-        for gate in row.gates:
-            drawing.rect(GATPOLY, origin + gate[0], foot_gate - 0.15, origin + gate[1], base)
-        drawing.rect(GATPOLY, origin + row.gates[0][0], foot_gate - 0.15, origin + row.gates[1][1], foot_gate + 0.15)
-        drawing.rect(CONT, stripes[1] - 0.08, foot_gate - 0.08, stripes[1] + 0.08, foot_gate + 0.08)
-        drawing.rect(METAL1, stripes[1] - 0.15, foot_gate - 0.15, stripes[1] + 0.15, foot_gate + 0.15)
-        drawing.via(VIA1, stripes[1], foot_gate)
-    enr_end = placed["input_b"][1] + 0.145
-    drawing.label(METAL2, "ENR", enr_end - 0.4, foot_gate, enr_end - 0.5, foot_gate - 0.1, enr_end - 0.3,
-                  foot_gate + 0.1)
-
-    # clock-gate strips over the VDD taps, side A as drawn on the left, side B mirrored on the right
-    # The two strips are alike, so mixa and mixb, and outa and outb, reach identical tracks
-    # through risers of equal length from mirrored gaps between the core's columns, with the same
-    # neighbours on both sides. ENRB and enb cross to the other side in the middle.
-    gate_tracks = {"a": ["keepan", "holda", "ENRB", "ena enb", "ENR", "keepap", "mixan", "mixap", "mixaq", "holdan", "mixa", "outa"],
-                   "b": ["keepbn", "holdb", "ENRB", "enb", "ENF", "keepbp", "mixbn", "mixbp", "mixbq", "holdbn", "mixb", "outb"]}
-
-    def gate_strip(side, landings=None):
-        return draw(f"restorer_gate_{side}", gate_devices.values(), Slots(gate_slots[side], ports=[]),
-                    gate_tracks[side], ("VDD", "VDD", "VSS", "VSS"), landings=landings, write=False)
-
-    def between(first, second):
-        return (placed[first][-1] + placed[second][0]) / 2
-
-    # The risers stand in gaps between columns, clear of any gate or stripe of the core, and the
-    # enables' well apart from the mixers'.
-    gaps = {"mix": (between("nand_a", "mix_a"), between("mix_b", "nand_b")),
-            "out": (between("load_a", "input_a"), between("input_b", "load_b")),
-            "en": (between("end_a", "drive_a"), between("drive_b", "end_b"))}
-    middle = (spans["mixa"][1] + spans["mixa"][2] + spans["mixb"][1] + spans["mixb"][2]) / 4
-    reach = gate_strip("a").right
-    origins = {"a": middle - reach, "b": middle + reach}
-    landings = {side: {"ENRB": [reach - 0.3], "enb": [reach - 0.3]} for side in "ab"}
-    for stem, (x_a, x_b) in gaps.items():
-        if abs((x_a - origins["a"]) - (origins["b"] - x_b)) > 0.05:
-            sys.exit(f"restorer: the {stem} risers are not mirrored")
-        for side in "ab":
-            landings[side].setdefault(f"{stem}{side}", []).insert(0, x_a - origins["a"])
-    enr_x = left - 0.6
-    landings["a"]["ENR"] = [enr_x - origins["a"]]
-    strips = {side: gate_strip(side, landings[side]) for side in "ab"}
-    # The tap rows stand 2 um apart, so that their buried layers keep their spacing (NBL.b).
-    top = ntap_bottom + 4.0 + strips["a"].ntap_bottom
-    for side, strip in strips.items():
-        transform = {"x_reflection": True} if side == "a" else {"rotation": math.pi}
-        drawing.cell.add(gdstk.Reference(strip.drawing.cell, (origins[side], top), **transform))
-        drawing.used[strip.drawing.cell.name] = strip.drawing.cell
-        drawing.used.update(strip.drawing.used)
-
-    def at(side, net, local):
-        return origins[side] + (local if side == "a" else -local), top - strips[side].track_y[net]
-
-    # risers from the core
-    for stem in ("mix", "out"):
-        for side in "ab":
-            net = f"{stem}{side}"
-            x, y = at(side, net, landings[side][net][0])
-            if net in low_tracks:
-                lift(x, spans[net][0])
-            riser(x, spans[net][0], y)
-
-    # ENR from the footers, past the left end of the core
-    drawing.rect(METAL2, enr_x - 0.145, foot_gate - 0.1, enr_end, foot_gate + 0.1)
-    lift(enr_x, foot_gate)
-    riser(enr_x, foot_gate, top - strips["a"].track_y["ENR"])
-
-    # enables from their strips to the NAND gates beside them
-    for side in "ab":
-        net = f"en{side}"
-        pad = stacks[net][0]
-        x, y = at(side, net, landings[side][net][0])
-        drawing.via(VIA2, pad, enable_y)
-        drawing.rect(METAL3, min(x, pad) - 0.145, enable_y - 0.145, max(x, pad) + 0.145, enable_y + 0.145)
-        riser(x, enable_y, y)
-
-    # strip ports, and the tracks that cross the middle
-    for net in ("ENRB", "enb"):
-        y = top - strips["b"].track_y[net]
-        drawing.rect(METAL3, middle - 0.3, y - 0.1, middle + 0.3, y + 0.1)
-    for net in ("ENF", "ENRB"):
-        x, y = origins["b"] - strips["b"].ends[net][1] + 0.3, top - strips["b"].track_y[net]
-        drawing.label(METAL3, net, x, y, x - 0.2, y - 0.1, x + 0.2, y + 0.1)
-
-    # strip taps joined to the core's: VDD at both ends of the core, VSS by a strap at the left end
-    strip_left = origins["a"] + strips["a"].left
-    for x in (left, right - 1.0):
-        drawing.rect(METAL1, x, ntap_bottom + 0.99, x + 1.0, ntap_bottom + 3.01)
-    strap = min(left, strip_left) - 1.1
-    drawing.rect(METAL1, strap, ptap_bottom, left + 0.5, ptap_bottom + 1.0)
-    drawing.rect(METAL1, strap, ptap_bottom, strap + 0.4, top)
-    drawing.rect(METAL1, strap, top - 1.0, strip_left + 0.5, top)
+        if net == "EN":
+            drawing.label(layer, net, start + 0.3, y, start + 0.1, y - 0.1, start + 0.5, y + 0.1)
 
     # taps and wells
+    left, right = -0.5, x + 0.3
     taps(drawing, left, right, ptap_bottom, ntap_bottom)
     drawing.rect(NWELL, left - 0.24, channel_top - 0.31, right + 0.24, ntap_bottom + 1.24)
     drawing.rect(PSD, left, channel_top - 0.3, right, top_p + 0.3)
     for net, y in (("VDD", ntap_bottom), ("VSS", ptap_bottom)):
         drawing.label(METAL1, net, left + 0.5, y + 0.5, left + 0.2, y + 0.1, left + 0.8, y + 0.9)
     drawing.write()
-    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
-    return (x1 - x0) * (y1 - y0)
+    return (right - left + 0.48) * (ntap_bottom + 1.24 - ptap_bottom)
 
 
 if __name__ == "__main__":

@@ -8,8 +8,8 @@ islcountclock is a counter-clock macro for the column single-slope (Wilkinson) A
  ENR --> bias -+--> top-rail driver ------> RTOP ---+
   ^            |                                    |   seven-stage    taps    level     CLK
   |            +--> bottom-rail driver ---> RBOT ---+-- multipath ring -----> restorer ---+----> CLK (50 fF)
- EN --> enable filter (ENF to the clock       n-well on VMID                    ^          |
-        gates, ENR to all else)  ---------------------------------------------+          |
+ EN --> enable filter (ENF to the restorer,  n-well on VMID                    ^          |
+        ENR to the rails and the dividers)  ----------------------------------+          |
                                                                                          v
                                         TEST --> test gate <-- CLK/8 <-- TSPC /2 /2 /2 <--+
                                                      |            |
@@ -51,7 +51,7 @@ The figures come from one whole run of `.ci/run` on a clean clone (`signoff run`
 
 The enable run of the function bench (d = 0.62 V) also prints figures whose rows come with the restorer's clock gates and parking, which are not built yet. CLK rose once before the ring's first full-swing cycle at ss_hot (0 elsewhere), EN falling left a runt on CLK at tt and ff_hot (the shortest high phase was 99.7 to 99.8 % of the settled half period at ss_cold and ss_hot), and the macro drew 26.3 uA at ff_hot, 6.3 uA at ss_hot, 5.5 uA at tt and 0.79 uA at ss_cold 100 ns after EN fell, against the 5 uA aimed at. These stand on the open list with the restorer's hot skewed corners and the duty's three-sigma band, which reaches 43.4 to 56.6 % with the duty now read settled. The stretch supply shift is missed at ss_hot.
 
-The drawn core has its own configuration (`signoff run signoff/core.toml`): DRC clean and LVS matched for all three cells, and its own rows on the extracted blocks alone at seven corners, the four above and fs, sf and ff at 85 C and 1.08 V. The ring and restorer on stiff bench rails at d = 0.8 V give 1.947 GHz at tt, 1.257 GHz at ss_cold, 1.520 GHz at ss_hot and 2.898 GHz at ff_hot (2.109, 2.118 and 2.918 GHz at the three hot crossings), over the 1.1 GHz sizing gate at ss_cold, with at least 98.7 % swing everywhere. At the control that gives 1.0 GHz the duty reads 49.62 % (fs) to 53.90 % (sf). At d = 0.8 V it reads 49.42 to 51.46 % at the four corners above, 47.20 % at ff and 54.03 % at sf, but 42.19 % at fs, where the clock runs at twice the span's top; that row stands on the open list, so the configuration ends in SIGNOFF OPEN. The first divider stage divides a 3.2 GHz input by exactly 2 at ff_hot. The layout fault (a ring stage's second inverter gated from the wrong tap) is caught by LVS, the Miller fault by the stability row, the ring well fault by the model row, and the wrapping count by the logic bench.
+The drawn core signs off on its own configuration (`signoff run signoff/core.toml`): DRC clean and LVS matched for all three cells, and its own rows on the extracted blocks alone. The ring and restorer on stiff bench rails at d = 0.8 V give 2.108 GHz at tt, 1.355 GHz at ss_cold, 1.638 GHz at ss_hot and 3.140 GHz at ff_hot, with duty cycles of 48.4 to 55.0 % (core_ring bench, extracted), against the 1.1 GHz sizing gate at ss_cold. The first divider stage divides a 3.2 GHz input by exactly 2 at ff_hot. The layout fault (a ring stage's second inverter gated from the wrong tap) is caught by LVS, the Miller fault by the stability row, the ring well fault by the model row, and the wrapping count by the logic bench.
 
 ## Use
 
