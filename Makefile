@@ -12,7 +12,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: cosim jitter setup typical test pytest layout signoff lock plots ring-alone divider-alone duty-split nominal-copies rails-dc rails-wake rails-mismatch crossings
+.PHONY: cosim jitter setup typical test pytest layout signoff lock plots ring-alone divider-alone duty-split nominal-copies rails-dc rails-wake rails-mismatch crossings crossings-duty
 
 setup: $(VENV)/installed
 
@@ -59,6 +59,10 @@ signoff: layout cosim
 # block benches at the crossings of the ranges, outside CI; figures go to doc/crossings.rst
 crossings: layout
 	signoff sim benches/crossings.toml stability startup core_ring core_divider -j 4 --out build/crossings
+
+# the duty bench's 20 samples at sf, 85 C, 1.08 V, where the restorer's duty leans (about an hour on 2 cores)
+crossings-duty: layout
+	signoff sim benches/crossings.toml duty --corner sf_hot -j 2 --out build/crossings-duty
 
 # period-jitter estimate from .noise at tt, printed for the datasheet
 jitter: setup

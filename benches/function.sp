@@ -23,19 +23,17 @@ tran 20p 5n
 write function_hold.raw v(clk)
 
 * enable edges, at the low test setting
-* A 2 ns EN-low pulse at 60 ns, EN low from 260 to 760 ns, then the restart from that
+* A 2 ns EN-low pulse at 60 ns, EN low from 260 to 370 ns, then the restart from that
 * disabled state, which at ss_cold takes about 100 ns to its first ring cycle. The low setting
-* has the longest clock phases and costs the least to simulate. The supply current still falls
-* for about 400 ns after EN, as the top pass gate settles on its pre-bias, so standby is read
-* 450 ns after it.
+* has the longest clock phases and costs the least to simulate.
 alterparam enstart = vdd
 alterparam ten = 1n
 alterparam d = 0.62
 alterparam tglitch = 60n
 alterparam toff = 260n
-alterparam tgap = 500n
+alterparam tgap = 110n
 reset
-tran 20p 900n
+tran 20p 510n
 write function_enable.raw v(clk) v(en) i(vsupply) v(xdut.p1) v(xdut.rtop) v(xdut.rbot)
 alterparam tglitch = 1
 alterparam toff = 2

@@ -30,15 +30,14 @@ WAKE_SETTLED = 1e-3
 # function deck: its last run holds the low test setting at the top of the supply range
 FUNCTION_HIGH_SUPPLY = 1.32
 
-# function deck's enable run: EN drops for 2 ns at 60 ns, falls at 260 ns and rises at 760 ns
+# function deck's enable run: EN drops for 2 ns at 60 ns, falls at 260 ns and rises at 370 ns
 ENABLE_GLITCH = 60e-9
 ENABLE_GLITCH_WINDOW = 200e-9
 ENABLE_OFF = 260e-9
-ENABLE_ON = 760e-9
+ENABLE_ON = 370e-9
 ENABLE_SETTLED = 40e-9
 ENABLE_LAST_PULSE = 60e-9
-ENABLE_STANDBY = 450e-9
-ENABLE_SHUTDOWN = 100e-9
+ENABLE_STANDBY = 100e-9
 ENABLE_STANDBY_WINDOW = 10e-9
 
 # selftest deck: the window is 50 REFCLK cycles, from the first REFCLK rise
@@ -329,12 +328,11 @@ def enable_edges(folder, vdd):
     shortest = enable.shortest_high(time, clk, vdd, opening, ENABLE_OFF + ENABLE_LAST_PULSE)
     figures["last_pulse_pct"] = 100 * shortest / (settled / 2)
 
-    # supply current while the rails shut down, and in standby, from the transient
-    for name, delay in (("shutdown_ua", ENABLE_SHUTDOWN), ("standby_ua", ENABLE_STANDBY)):
-        begin = ENABLE_OFF + delay
-        chosen = (time >= begin) & (time <= begin + ENABLE_STANDBY_WINDOW)
-        current = np.trapezoid(waves["i(vsupply)"][chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0])
-        figures[name] = -1e6 * float(current)
+    # standby supply current, from the transient
+    begin = ENABLE_OFF + ENABLE_STANDBY
+    chosen = (time >= begin) & (time <= begin + ENABLE_STANDBY_WINDOW)
+    current = np.trapezoid(waves["i(vsupply)"][chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0])
+    figures["standby_ua"] = -1e6 * float(current)
 
     # restart: clock edges before the ring's first full-swing cycle
     ring = enable.ring_start(time, waves["v(xdut.p1)"], waves["v(xdut.rtop)"], waves["v(xdut.rbot)"], ENABLE_ON)

@@ -96,3 +96,73 @@ Two cases miss:
 The bias reaches 90 % of its current 156 ns after EN at ss_cold, against the
 100 ns budget of the plan. The wake row covers the effect of that delay on the
 clock.
+
+The hot crossings in the core configuration
+-------------------------------------------
+
+Since the review of the drawn core, fs, sf and ff at 85 C and 1.08 V are
+corners of the core configuration (signoff/core.toml). The core_ring bench
+runs the drawn ring, restorer and first divider stage on stiff bench rails at
+d = 0.8 V and at the control that gives 1.0 GHz, found by a regula falsi
+search. The figures below come from one run of that configuration in the work
+tree with the landed restorer (extracted core). Those at d = 0.8 V replace the
+ff, 85 C, 1.08 V column above, which came from an earlier run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK at d = 0.8 V
+     - Swing at d = 0.8 V
+     - Duty at d = 0.8 V
+     - d for 1.0 GHz
+     - Duty at 1.0 GHz
+   * - tt
+     - 2.108 GHz
+     - 100 %
+     - 51.52 %
+     - 0.669 V
+     - 49.72 %
+   * - ss_cold
+     - 1.355 GHz
+     - 100 %
+     - 48.38 %
+     - 0.754 V
+     - 48.62 %
+   * - ss_hot
+     - 1.638 GHz
+     - 100 %
+     - 51.73 %
+     - 0.710 V
+     - 50.99 %
+   * - ff_hot
+     - 3.140 GHz
+     - 100 %
+     - 54.95 %
+     - 0.568 V
+     - 50.53 %
+   * - fs, 85 C, 1.08 V
+     - 2.271 GHz
+     - 97.17 %
+     - 42.33 %
+     - 0.637 V
+     - 46.91 %
+   * - sf, 85 C, 1.08 V
+     - 2.288 GHz
+     - 91.88 %
+     - 64.00 %
+     - 0.647 V
+     - 55.30 %
+   * - ff, 85 C, 1.08 V
+     - 3.150 GHz
+     - 88.02 %
+     - 61.24 %
+     - 0.567 V
+     - 52.02 %
+
+CLK swings 100 % at 1.0 GHz at every corner. Four rows miss and stand on the
+open list: the swing at ff, 85 C, 1.08 V and sf, 85 C, the duty at d = 0.8 V
+at sf and fs, and the duty at 1.0 GHz at sf (55.30 %). The restorer with
+clock gates and 3.5u limiters, drawn but not landed, swung at least 98.5 %
+and read 42.36 to 54.50 % at d = 0.8 V and 49.96 to 54.29 % at 1.0 GHz at
+the same seven corners (the variant on the branch wip/gated-restorer).

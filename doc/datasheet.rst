@@ -577,6 +577,70 @@ against their schematics (signoff/core.toml). Their extracted netlists
      - 148.8 um2
      - one PMOS row over one NMOS row
 
+The core configuration runs the ring, restorer and first divider stage on
+stiff bench rails at seven corners: the four of the macro and fs, sf and ff
+at 85 C and 1.08 V, where the restorer must follow the ring's top with
+unequal or fast devices at the low supply. Each corner runs at d = 0.8 V and
+at the control that gives 1.0 GHz, found by a regula falsi search (core_ring
+bench, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK at d = 0.8 V
+     - Swing
+     - Duty
+     - d for 1.0 GHz
+     - Duty at 1.0 GHz
+   * - tt
+     - 2.108 GHz
+     - 100 %
+     - 51.52 %
+     - 0.669 V
+     - 49.72 %
+   * - ss_cold
+     - 1.355 GHz
+     - 100 %
+     - 48.38 %
+     - 0.754 V
+     - 48.62 %
+   * - ss_hot
+     - 1.638 GHz
+     - 100 %
+     - 51.73 %
+     - 0.710 V
+     - 50.99 %
+   * - ff_hot
+     - 3.140 GHz
+     - 100 %
+     - 54.95 %
+     - 0.568 V
+     - 50.53 %
+   * - fs, 85 C, 1.08 V
+     - 2.271 GHz
+     - 97.17 %
+     - 42.33 % (open)
+     - 0.637 V
+     - 46.91 %
+   * - sf, 85 C, 1.08 V
+     - 2.288 GHz
+     - 91.88 % (open)
+     - 64.00 % (open)
+     - 0.647 V
+     - 55.30 % (open)
+   * - ff, 85 C, 1.08 V
+     - 3.150 GHz
+     - 88.02 % (open)
+     - 61.24 %
+     - 0.567 V
+     - 52.02 %
+
+CLK swings 100 % at 1.0 GHz at every corner. At the top of the control range
+the restorer does not keep up at the hot crossings, and its duty leans with
+the ratio of NMOS to PMOS strength; at sf, 85 C it leans past 55 % even at
+1.0 GHz. These rows stand open (Not yet met).
+
 .. image:: core_layout.png
 
 Blocks
@@ -691,15 +755,12 @@ Every binding row is met in the run above. These stay open:
 
 - The stretch supply shift of 1 % is missed at ss_hot (1.142 %). It is
   printed and gates nothing.
-- At ff, 85 C and 1.08 V, a crossing of the ranges outside the locked
-  corners, the drawn ring reaches 3.15 GHz at d = 0.8 V and CLK swings only
-  89.6 % of VDD with 61.2 % duty (core_ring bench, extracted). The span there
-  ends near d = 0.5 V, so the clock is usable inside it, but not at the top
-  of the control range (doc/crossings.rst).
-- The restorer loses full swing at d = 0.8 V at fs and sf, 1.08 V, 85 C
-  (0 to 0.93 V at 2.49 GHz and 0.14 to 1.10 V at 2.43 GHz, span bench,
-  extracted core), and its duty leans with the ratio of NMOS to PMOS
-  strength (52.2 to 54.8 % over the span at sf, 85 C, no mismatch).
+- At the hot crossings of the core configuration (fs, sf and ff at 85 C and
+  1.08 V) the restorer misses four of its own rows: CLK swings 88.02 % at
+  ff and 91.88 % at sf at d = 0.8 V, the duty there reads 42.33 % at fs and
+  64.00 % at sf, and 55.30 % at sf at the control that gives 1.0 GHz
+  (core_ring bench, extracted). The span ends well below d = 0.8 V there, so
+  only the last row lies inside it.
 - The restorer has no clock gate and is not parked while disabled, so CLK
   can rise as EN rises (once at tt and ss_hot), EN falling can cut a high
   phase (a runt at ff_hot), and the macro draws 26.3 uA at ff_hot with EN

@@ -417,11 +417,9 @@ The plan was changed for each before the restorer was redrawn.
        high and draws 117 to 299 uA, and CKDIV's first rise at the next wake
        is not a ring edge
      - serious
-     - both latches are reset to "disabled" while ENR is low, so both
-       enables, and with them CLK and CKDIV, are low whenever ENR is low; the
-       restorer is parked with outa high and outb low, so CKDIV starts on its
-       second edge after a wake and CLK on its third. A third NAND input on
-       ENR would repeat the reset and was left out
+     - both latches are reset to "disabled" while ENR is low, and ENR is a
+       third input of both clock NAND gates, so CLK and CKDIV are low whenever
+       ENR is low
      - function_standby and function_first_edge at every corner
    * - mixb is no complement of mixa
      - d = 0.8 V: mixa and mixb are both above VDD/2 for about 17 % of each
@@ -429,12 +427,9 @@ The plan was changed for each before the restorer was redrawn.
        54 ps into a 158 ps high phase at ff_hot and an ENF edge there gives a
        runt on CLK
      - moderate
-     - each latch is clocked by its own mixer and a local inverter of it, so
-       it is open only while its own clock input is low; CKDIV's latch feeds
-       CLK's, and mixb is low only inside mixa's high phase. The plan's
-       outa/compa and outb/compb pairs were built first, but outb rises for
-       only about 60 ps a cycle at ss_hot, d = 0.8 V, and CKDIV's latch never
-       opened (review of the gated restorer, below)
+     - each latch is clocked by a true complement pair that leads its NAND
+       input: outa with compa for CLK, outb with compb for CKDIV, with equal
+       loads on both sides of the latch
      - function_last_pulse at every corner
    * - The filter remembers earlier EN edges
      - every corner: EN high for 3 ns after a long low, then low for 2 ns,
@@ -464,9 +459,7 @@ The plan was changed for each before the restorer was redrawn.
      - schematic sketch, d = 0.8 V: a 3u footer shared by the restorer's
        three input NMOS moves the duty from 50.26 to 48.32 % at ss_hot
      - minor
-     - a footer under each side's inputs at twice that side's input width;
-       the duty at 1.0 GHz reads 50.80 to 51.75 % at the four locked corners
-       (core_ring, extracted)
+     - footer sized with the inputs and the duty re-centred with it
      - core_ring duty rows, duty rows with 20 samples
 
 The enable filter alone (schematic, one bench a corner, EN through 100 ohm, ENR
@@ -478,21 +471,22 @@ of these corners for a single 2 ns low, for a 2 ns low 3 ns after EN rose from a
 100 ns low, and for a 5 ns low, 2 ns high and 2 ns low in a row. The block draws
 under 0.1 uA when idle.
 
-Review of the gated restorer
-----------------------------
+Gated restorer, drawn and not landed
+------------------------------------
 
-The clock gates were first built as planned above, with CKDIV's latch clocked
-by outb and compb. In the whole macro at ss_hot, d = 0.8 V, outb rises for only
-about 60 ps a cycle, so that latch never opened and neither clock started.
-Each latch is now clocked by its own mixer and a local inverter, CKDIV's latch
-takes ENF and CLK's latch takes CKDIV's enable. Because that changes the
-restorer's topology again, the changed plan went to one reviewer who had no
-part in it, with the circuit and stiff-rail decks of the ring and restorer
-(extracted ring, schematic restorer, ENF and ENR driven through 100 ohm). The
-reviewer did not test the wake, the standby current or the 2 ns glitch; the
-function bench covers those at every corner. The repair of the second
-finding then met the near-triangle mixers at ss_cold, so each latch now takes
-its clock through three squaring inverters sized for their wiring.
+The plan above was built and drawn: a footer under each side's inputs at
+twice that side's input width, both on ENR; the restorer parked with outa high
+and outb low while ENR is low; two clock-gate latches, CKDIV's taking ENF and
+CLK's taking CKDIV's enable, both reset while ENR is low, so that CKDIV starts
+on the parked restorer's second edge and CLK on its third; limiters of 3.5u
+and loads of 1.5u for the hot skewed corners; and a second enable delay about
+three times longer. Building it changed the plan twice. CKDIV's latch could not
+be clocked by outb and compb, because outb rises for only about 60 ps a cycle
+at ss_hot, d = 0.8 V, so each latch was clocked by its own mixer. That change
+went to one reviewer who had no part in it, with the circuit and stiff-rail
+decks of the ring and restorer (extracted ring, schematic restorer, ENF and
+ENR driven through 100 ohm); the reviewer did not test the wake, the standby
+current or the 2 ns glitch.
 
 .. list-table::
    :header-rows: 1
@@ -509,40 +503,49 @@ its clock through three squaring inverters sized for their wiring.
        after mixb rises, ENR falls inside the next high phase, and the reset
        and parking cut it to 0.91 ns against 2.71 ns
      - moderate
-     - T2 about three times longer (rhigh 0.5u by 66u): T2 is 9.9 ns at
-       ff_hot and 9.3 ns at sf, 1.32 V, 85 C (filter alone, schematic), so
-       the last high phase stays whole down to about 0.1 GHz; the same cases
-       with T2 = 10.1 ns keep 2777 ps against 2710 ps at d = 0.42 V and
+     - T2 about three times longer (rhigh 0.5u by 66u): 9.9 ns at ff_hot and
+       9.3 ns at sf, 1.32 V, 85 C (filter alone, schematic); the same cases
+       with T2 = 10.1 ns kept 2777 ps against 2710 ps at d = 0.42 V and
        5198 ps against 5130 ps at d = 0.38 V
-     - the reviewer's disable runs repeated; function_last_pulse at d = 0.62 V
-       at every corner
+     - the reviewer's disable runs, repeated
    * - CKDIV's latch can go metastable and pass a runt to CLK
      - tt, d = 0.62 V: ENF falling 23 ps before mixb rises left holdb near
        0.60 V for 0.6 ns behind a 0.15u/1u keeper, and CLK gave a 107 ps runt
        (a window of about 0.08 ps, some 5e-5 of disables)
      - minor
-     - clocked full-size keepers, on only while the latch is shut, behind
-       three inverters that square the mixer for the pass gate and keeper;
-       on the raw mixer the keeper fought the pass gate at mid-level at
-       ss_cold, d = 0.8 V, and a stronger always-on keeper stopped the latch
-       at every corner
-     - core_ring at seven corners; function bench from an operating point at
-       ss_cold, d = 0.8 V
+     - clocked full-size keepers behind three inverters that square the
+       mixer; on the raw mixer the keeper fought the pass gate at mid-level
+       at ss_cold, d = 0.8 V, and a stronger always-on keeper stopped the
+       latch at every corner
+     - core_ring at seven corners, function bench at ss_cold and tt
    * - The mixers do not always overlap high
      - d = 0.62 V: 3 ps of overlap at tt, 27 and 71 ps at ss_cold, and at
        fs_hot both mixers are low together for about 6 ps
      - minor
      - none: latch B's path from mixb falling to enb moving takes about
        180 ps at tt, which covers the few picoseconds of common low time
-     - function_last_pulse at every corner
+     - function_last_pulse
    * - A cut CKDIV pulse is harmless only if ENR follows
      - an EN-low pulse longer than T1 and shorter than T1 + T2 closes the
        gates while ENR stays high
      - minor
      - none: a cut CKDIV pulse can move the divided clock's phase by one
-       CKDIV edge, which costs the self-test at most one count, and only
-       when such a pulse comes during a measurement
+       CKDIV edge, which costs the self-test at most one count
      - not run
+
+With the squaring inverters, the first of them of high threshold, the gated
+restorer met function_first_edge, function_last_pulse and function_standby
+at ss_cold and tt (function bench, extracted core: 0 early edges, shortest
+high phase 97.4 and 102.5 % of the settled half period, 0.74 and 2.24 uA
+450 ns after EN falls) and gave full swing on the core bench at all seven
+corners. It was not landed, because the duty bench's 20 fixed-seed samples
+at ss_cold, drawn anew by the redrawn restorer, read 44.51 to 55.88 % (a range
+of 11.4 points, so no centring fits it inside 45 to 55 %; run on the variant
+just before the first squaring inverter got its high threshold, which moved
+the core's duty by about half a point), and the duty rows bind. Its sigma of about 2 points is the one that the duty servo is meant to
+remove, so the gates, parking and footers land with the servo. The circuit
+and its drawing are on the branch wip/gated-restorer, and what failed on the
+way is in the design failure notes.
 
 Repairs after the review of the drawn core
 -------------------------------------------
@@ -562,40 +565,34 @@ extracted and the bias, drivers and enable filter as schematics.
      - Covering run
    * - Restorer full swing at fs_hot, sf_hot and ff at 1.08 V, with those
        corners in the core configuration
-     - swing fixed, duty at fs_hot open
-     - limiters of 3.5u and loads of 1.5u (0.75u before); fs_hot, sf_hot
-       and ff_hot_low are corners of the core configuration, with core_ring
-       rows at d = 0.8 V and at the control that gives 1.0 GHz. The duty at
-       d = 0.8 V, 2.11 GHz, reads 42.19 % at fs_hot (open list)
-     - core_ring at seven corners (extracted): swing at least 98.7 % at
-       d = 0.8 V and 100 % at 1.0 GHz; duty at 1.0 GHz 49.62 % (fs_hot) to
-       53.90 % (sf_hot)
+     - part
+     - fs_hot, sf_hot and ff_hot_low are corners of the core configuration,
+       with core_ring rows at d = 0.8 V and at the control that gives
+       1.0 GHz; the landed restorer misses four of them (open list); the
+       gated restorer, with 3.5u limiters, swung at least 98.5 % there but is
+       not landed
+     - core_ring at seven corners (extracted): 88.02 % swing at ff_hot_low,
+       64.00 % duty at sf_hot and 42.33 % at fs_hot at d = 0.8 V, 55.30 % at
+       1.0 GHz at sf_hot
    * - Duty centred near 50 % with a smaller spread, held by two 3-sigma rows
      - moved to the duty servo
-     - the duty bench reads settled duty from preset rails, and its top
-       setting is now d = 0.76 V, which the slower ring needs for about
-       1.0 GHz at ss_cold; sizing cannot hold a 3-sigma band, so the duty
-       servo takes this repair and the two rows come with it (open list,
-       duty_3sigma)
+     - sizing cannot hold a 3-sigma band, so the duty servo takes this
+       repair and the two rows come with it (open list, duty_3sigma)
      - duty bench, 20 samples at ss_cold
    * - CLK's first rise from the ring, and no cut high phase at EN falling
-     - fixed
-     - two clock-gate latches in the restorer, each open while its own mixer
-       is low, CKDIV's feeding CLK's, both reset while ENR is low, and the
-       restorer parked with outa high and outb low
-     - function_first_edge and function_last_pulse at every corner
-       (function bench, schematic, ss_hot: 0 early edges, 99.9 %; ff_hot:
-       0, 102.5 %)
+     - built, not landed
+     - the gated restorer above met both rows at ss_cold and tt; it waits
+       for the duty servo (open list)
+     - function bench figures first_edges and last_pulse_pct, printed
    * - Standby current with EN low
-     - fixed
-     - footers on ENR under both sides' inputs and the parking devices take
-       the restorer to leakage (0.07 uA at ff_hot with EN held low); the top
-       pass gate settles on its pre-bias for about 400 ns after EN falls, so
-       standby is read 450 ns after EN falls, and the current 100 ns after
-       EN is printed
-     - function_standby at every corner; function bench, schematic, ff_hot:
-       10.3 uA 100 ns after EN falls (26.3 uA before); 3.13 uA with EN held
-       low, of which the rails draw 2.96 uA
+     - part
+     - every TSPC stage is reset while ENR is low; an earlier cut of the
+       gated restorer parked and drew 0.07 uA with EN held low at ff_hot
+       (schematic), but it is not landed. The
+       function bench now reads the current 450 ns after EN falls, because
+       the top pass gate settles on its pre-bias for about 400 ns, and
+       prints the current at 100 ns beside it
+     - function bench figures standby_ua and shutdown_ua, printed (open list)
    * - A short EN-low glitch restarts the macro
      - fixed
      - the enable filter at the pin (above); a 2 ns EN-low pulse leaves every

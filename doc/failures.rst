@@ -481,6 +481,13 @@ Divide ratio one count short
   period held eight CLK periods. Both ends of the count now move back by half
   a CLK period; the same run reads 8.
 
+Gated restorer (not landed)
+  The notes from here to the end concern the restorer with clock gates,
+  parking, footers and wider limiters, which was drawn and simulated whole
+  but not landed, because its 20-sample duty draw fell outside the duty
+  rows (last note). Its circuit and drawing are on the branch
+  wip/gated-restorer.
+
 Gate latch pass gate weaker than its keeper
   The first cut of the clock-gate latches had 0.3u pass gates against an
   always-on 0.3u/0.5u keeper. At tt, d = 0.8 V, outa's high phase lasts
@@ -532,7 +539,7 @@ Second enable delay shorter than a slow clock period
   With T2 at 3.4 ns (ff_hot), a disable whose ENR fell inside a CLK high
   phase cut it to 0.91 ns against 2.71 ns (d = 0.42 V, 0.18 GHz, ring and
   restorer on stiff rails), because the rails stop and the restorer parks
-  on ENR. T2 is now about 10 ns at the fast corners.
+  on ENR. The gated design lengthened T2 to about 10 ns at the fast corners.
 
 Always-on keeper strong enough to regenerate
   A 0.15u/0.13u keeper, which would have closed the latch's metastable
@@ -552,6 +559,21 @@ Gate latch clocked by a near-triangle mixer
   only 0.47 V in the mixer's short low phase. Clocks taken from outa, which
   swings full with even phases, arrived half a period late once drawn,
   behind the wiring to both strips, and stopped the clock at every corner at
-  d = 0.8 V. The squaring inverters are now 0.8u/1.2u and 1.0u/1.5u, and
-  the whole macro at ss_cold from an operating point starts CLK 4.3 ns into
-  the run (extracted restorer).
+  d = 0.8 V. With the squaring inverters at 0.8u/1.2u and 1.0u/1.5u the
+  whole macro at ss_cold started CLK 4.3 ns into the run from an operating
+  point, but at ff_hot, where the mixers dip only to about 0.35 V of 1.32 V
+  near 3.8 GHz, the latches still did not open. A first squaring inverter
+  of high threshold (0.6u NMOS, 3.0u PMOS, like the CLK NAND) started the
+  clock at both corners (whole macro, extracted restorer, 12 ns runs).
+
+Gated restorer's duty draw
+  The redrawn restorer draws its mismatch anew, and the duty bench's 20
+  fixed-seed samples at ss_cold read 44.51 % (sample 2, low setting) to
+  55.88 % (sample 17, near 1.0 GHz), a range of 11.4 points that no
+  centring fits inside 45 to 55 % (whole macro, extracted core, the variant
+  before the first squaring inverter got its high threshold). Earlier cuts
+  read 45.38 to 54.06 % (mixer-clocked latches with weak keepers, which did
+  not start the clock at ss_cold from an operating point) and 43.83 % and
+  44.78 % at sample 2 in two more. With a sigma near 2 points a draw of 20
+  samples passes or fails by luck, so the restorer stays as landed and the
+  gates, parking and footers come with the duty servo.

@@ -36,7 +36,7 @@ def _runs(folder, overshoot=0.0, runt_level=None):
 
 def _enable_run(folder, early_rise=False, cut_at=None, standby=2e-6):
     """0.5 GHz clock that stops whole 10 ns after EN falls and restarts with the ring 30 ns after EN rises."""
-    time = np.arange(0.0, ENABLE_ON + 140e-9, STEP)
+    time = np.arange(0.0, 510e-9, STEP)
     stop, restart = ENABLE_OFF + 10e-9, ENABLE_ON + 30e-9
     # CLK follows the ring's tap 0.1 ns late; the ring starts each stretch from its trough
     clk = np.where(-np.cos(2 * np.pi * 0.5e9 * (time - 0.1e-9)) > 0, VDD, 0.0)

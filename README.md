@@ -51,7 +51,7 @@ The figures come from one whole run of `.ci/run` on a clean clone (`signoff run`
 
 The enable run of the function bench (d = 0.62 V) also prints figures whose rows come with the restorer's clock gates and parking, which are not built yet. CLK rose once before the ring's first full-swing cycle at ss_hot (0 elsewhere), EN falling left a runt on CLK at tt and ff_hot (the shortest high phase was 99.7 to 99.8 % of the settled half period at ss_cold and ss_hot), and the macro drew 26.3 uA at ff_hot, 6.3 uA at ss_hot, 5.5 uA at tt and 0.79 uA at ss_cold 100 ns after EN fell, against the 5 uA aimed at. These stand on the open list with the restorer's hot skewed corners and the duty's three-sigma band, which reaches 43.4 to 56.6 % with the duty now read settled. The stretch supply shift is missed at ss_hot.
 
-The drawn core signs off on its own configuration (`signoff run signoff/core.toml`): DRC clean and LVS matched for all three cells, and its own rows on the extracted blocks alone. The ring and restorer on stiff bench rails at d = 0.8 V give 2.108 GHz at tt, 1.355 GHz at ss_cold, 1.638 GHz at ss_hot and 3.140 GHz at ff_hot, with duty cycles of 48.4 to 55.0 % (core_ring bench, extracted), against the 1.1 GHz sizing gate at ss_cold. The first divider stage divides a 3.2 GHz input by exactly 2 at ff_hot. The layout fault (a ring stage's second inverter gated from the wrong tap) is caught by LVS, the Miller fault by the stability row, the ring well fault by the model row, and the wrapping count by the logic bench.
+The drawn core has its own configuration (`signoff run signoff/core.toml`): DRC clean and LVS matched for all three cells, and its own rows on the extracted blocks alone at seven corners, the four above and fs, sf and ff at 85 C and 1.08 V. The ring and restorer on stiff bench rails at d = 0.8 V give 2.108 GHz at tt, 1.355 GHz at ss_cold, 1.638 GHz at ss_hot and 3.140 GHz at ff_hot, with duty cycles of 48.4 to 55.0 % (core_ring bench, extracted), against the 1.1 GHz sizing gate at ss_cold, and at the control that gives 1.0 GHz the duty reads 48.6 to 51.0 % at those four corners. At the three hot crossings the restorer misses four rows, which stand on the open list, so this configuration ends in SIGNOFF OPEN: CLK swings 88.0 % at ff and 91.9 % at sf at d = 0.8 V, the duty there reads 42.3 % at fs and 64.0 % at sf, and 55.3 % at sf at 1.0 GHz. The first divider stage divides a 3.2 GHz input by exactly 2 at ff_hot. The layout fault (a ring stage's second inverter gated from the wrong tap) is caught by LVS, the Miller fault by the stability row, the ring well fault by the model row, and the wrapping count by the logic bench.
 
 ## Use
 
@@ -77,6 +77,7 @@ Benches kept outside CI, each in its own run folder under build/runs:
 |---|---|
 | `make layout` | the gdstk script that draws the ring, restorer and first divider stage into build/gds |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.rst) |
+| `make crossings-duty` | the duty bench's 20 samples at sf, 85 C, 1.08 V (doc/crossings.rst) |
 | `make rails-dc`, `make rails-wake`, `make rails-mismatch` | the rail drivers alone: d against VCTRL at three supplies, d after enable and after a 20 ns pulse, 20 mismatch samples |
 | `make duty-split` | duty spread from ring and restorer mismatch apart (about 30 minutes) |
 | `make ring-alone`, `make divider-alone` | the ring and restorer on stiff rails, the divider chain with the test gate |
