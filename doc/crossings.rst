@@ -166,3 +166,19 @@ at sf and fs, and the duty at 1.0 GHz at sf (55.30 %). The restorer with
 clock gates and 3.5u limiters, drawn but not landed, swung at least 98.5 %
 and read 42.36 to 54.50 % at d = 0.8 V and 49.96 to 54.29 % at 1.0 GHz at
 the same seven corners (the variant on the branch wip/gated-restorer).
+
+The duty bench at sf, 85 C, 1.08 V
+----------------------------------
+
+The duty bench was run once at sf, 85 C, 1.08 V with the 20 fixed-seed
+samples of the macro's own duty rows (``make crossings-duty``, landed
+restorer, extracted core, bias and drivers schematic), where the restorer's
+duty leans with slow NMOS. Twelve of the 20 samples did not swing full rail at
+the top of the control range in the start-up run, so the bench gave them no
+figure, as the core bench's 91.88 % swing there foretells. Sample 8 stopped on
+an ngspice error, and sample 11 ran past the bench's 900 s limit on a machine
+shared with a whole CI run. The six that ran read duty cycles of 52.13 to
+60.20 %: 52.13 to 54.92 % at their lowest setting and 56.40 to 60.20 % at
+their highest. At this crossing the landed restorer misses both its swing and
+the duty limits, which the gated restorer and the duty servo are meant to
+repair together.

@@ -762,11 +762,15 @@ Every binding row is met in the run above. These stay open:
   (core_ring bench, extracted). The span ends well below d = 0.8 V there, so
   only the last row lies inside it.
 - The restorer has no clock gate and is not parked while disabled, so CLK
-  can rise as EN rises (once at tt and ss_hot), EN falling can cut a high
-  phase (a runt at ff_hot), and the macro draws 26.3 uA at ff_hot with EN
-  low against the 5 uA aimed at (function bench, single runs).
-- The duty is centred low: 48.83 % mean and 1.56 points sigma near 1.0 GHz
-  in the last 20-sample run, so its three-sigma band reaches 44.1 %.
+  can rise as EN rises (once at ss_hot), EN falling can cut a high phase (a
+  runt at tt and ff_hot), and the macro draws 26.3 uA at ff_hot 100 ns after
+  EN falls against the 5 uA aimed at (function bench). A restorer with clock
+  gates, parking and footers was drawn and met these at ss_cold and tt, but
+  its own 20-sample duty draw fell outside 45 to 55 %, so it comes with the
+  duty servo (design review, Gated restorer, drawn and not landed).
+- The duty's three-sigma band runs from 43.4 to 56.6 % (mean 49.84 % and
+  sigma 2.15 points near 1.0 GHz), wider than the 45 to 55 % that every
+  sample meets.
 - sigma(d) is about 3.1 mV against the plan's 2 mV, and the drivers' DC loop
   gain at the 0.75 GHz control is 21 to 33 dB against the 40 dB aimed at.
   These are budgets of the plan, not rows.

@@ -588,11 +588,10 @@ extracted and the bias, drivers and enable filter as schematics.
      - part
      - every TSPC stage is reset while ENR is low; an earlier cut of the
        gated restorer parked and drew 0.07 uA with EN held low at ff_hot
-       (schematic), but it is not landed. The
-       function bench now reads the current 450 ns after EN falls, because
-       the top pass gate settles on its pre-bias for about 400 ns, and
-       prints the current at 100 ns beside it
-     - function bench figures standby_ua and shutdown_ua, printed (open list)
+       (schematic), but it is not landed. The top pass gate settles on its
+       pre-bias for about 400 ns after EN falls, so the row, when it lands,
+       should read the current later than 100 ns
+     - function bench figure standby_ua, printed (open list)
    * - A short EN-low glitch restarts the macro
      - fixed
      - the enable filter at the pin (above); a 2 ns EN-low pulse leaves every

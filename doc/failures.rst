@@ -531,9 +531,11 @@ Standby read while the rails still shut down
   3.13 uA with EN held low from the start. The restorer drew 0.07 uA of it.
   The rest is the top pass device, whose gate settles on its pre-bias with
   a time constant near 160 ns after the dump capacitor lifts it, and 250 ns
-  after EN it still read 5.31 uA at ff_hot. The enable run now keeps EN low
-  for 500 ns and reads standby 450 ns after EN falls, and it prints the
-  current at 100 ns beside it.
+  after EN it still read 5.31 uA at ff_hot. The gated design's enable run
+  kept EN low for 500 ns and read standby 450 ns after EN falls. That bench
+  change waits with the gated restorer: with the landed restorer, whose
+  inputs fight its latch while the rails are held, one clean-clone run of it
+  read 34.3 uA at ff_hot 450 ns after EN fell, against 26.3 uA at 100 ns.
 
 Second enable delay shorter than a slow clock period
   With T2 at 3.4 ns (ff_hot), a disable whose ENR fell inside a CLK high
