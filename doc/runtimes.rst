@@ -105,3 +105,17 @@ A first try of the clean-clone run with Debian's whole /usr/bin ahead of the
 PATH, rather than only its python3, failed in pytest: Debian's Icarus
 Verilog 12 stops on an assertion in the model's testbench, where the
 machine's Icarus 13 in /usr/local/bin passes. The project needs the latter.
+
+Clean-clone run with the core at seven corners
+----------------------------------------------
+
+The landing that gave the core configuration its three hot crossings and the
+1.0 GHz setting ran ``.ci/run`` once more on a clean clone, with an empty
+HOME and nothing else on the machine: 52 minutes 21 seconds of wall time,
+exit 0. The macro's spec rows took 2445 s and its faults 619 s, the
+counter-in-the-loop run 1683 s, and the core's rows 471 s. The longest runs
+were the wake bench at ff_hot (1426 s), span at ff_hot (1038 s) and wake at
+tt (966 s). A run before it, with a 20-sample duty run on two more cores
+beside it, stopped the wake bench at ff_hot at the 30-minute limit, so the
+wake bench is now allowed 45 minutes. Each core_ring run, with its 1.0 GHz
+search, took 47 to 75 s.

@@ -18,7 +18,7 @@ islcountclock is a counter-clock macro for the column single-slope (Wilkinson) A
 
 ## Results
 
-The figures come from one whole run of `.ci/run` on a clean clone (`signoff run` of signoff/islcountclock.toml, signoff/selftest.toml and signoff/core.toml) at the four corners, tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the ring, restorer and first divider stage extracted from the drawn core (capacitance only) and the bias, drivers, enable filter and test gate as schematics. The duty rows come from 20 fixed-seed mismatch samples at ss_cold in the same run. Supply, power and the duty settings start from preset rails and are refused unless their last two windows agree within 0.1 % (0.1 point of duty); the span's top is read from 240 ns under the same guard, and its steps from 40 ns, where the clock still runs a few percent high. Swings are read per cycle and clipped to the rails. The model rows compare the real-number model with these transistors; the logic and flow rows come from the counter's RTL and its routed layout.
+The figures come from one whole run of `.ci/run` on a clean clone (repeated for this landing with the same figures to the last digit) (`signoff run` of signoff/islcountclock.toml, signoff/selftest.toml and signoff/core.toml) at the four corners, tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the ring, restorer and first divider stage extracted from the drawn core (capacitance only) and the bias, drivers, enable filter and test gate as schematics. The duty rows come from 20 fixed-seed mismatch samples at ss_cold in the same run. Supply, power and the duty settings start from preset rails and are refused unless their last two windows agree within 0.1 % (0.1 point of duty); the span's top is read from 240 ns under the same guard, and its steps from 40 ns, where the clock still runs a few percent high. Swings are read per cycle and clipped to the rails. The model rows compare the real-number model with these transistors; the logic and flow rows come from the counter's RTL and its routed layout.
 
 | Row | Limit | Worst (corner) | Other corners | Status |
 |---|---|---|---|---|
