@@ -12,7 +12,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: cosim jitter setup typical test pytest layout signoff lock plots ring-alone divider-alone duty-split nominal-copies rails-dc rails-wake rails-mismatch crossings crossings-duty
+.PHONY: cosim jitter setup typical test pytest layout signoff lock plots ring-alone divider-alone duty-split nominal-copies rails-dc rails-wake rails-mismatch crossings crossings-duty wake-vmid
 
 setup: $(VENV)/installed
 
@@ -63,6 +63,12 @@ crossings: layout
 # the duty bench's 20 samples at sf, 85 C, 1.08 V, where the restorer's duty leans (about an hour on 2 cores)
 crossings-duty: layout
 	signoff sim benches/crossings.toml duty --corner sf_hot -j 2 --out build/crossings-duty
+
+# the wake deck with decoupling on VMID behind the bench's 1 kohm: 50 pF at every corner, then
+# 330 pF at ss_cold, which misses the wake row (about 25 minutes on 4 cores)
+wake-vmid: layout
+	signoff sim benches/vmid.toml wake_vmid --at vmidbypass=50p -j 4 --out build/wake-vmid
+	signoff sim benches/vmid.toml wake_vmid --corner ss_cold --at vmidbypass=330p -j 1 --out build/wake-vmid-330p
 
 # period-jitter estimate from .noise at tt, printed for the datasheet
 jitter: setup

@@ -51,6 +51,10 @@ BLOCK_CYCLES = 12
 FIRST_PERIOD = 0.45e-9
 FIRST_STEP = 2.5e-12
 
+# VMID sources: the bench's, and a stiff one as a tester's supply gives
+BENCH_SOURCE = 1000.0
+STIFF_SOURCE = 10.0
+
 # Whole-macro runs start with the supply, rails and drivers where the driver
 # run holds them while it carries the ring's and restorer's currents, and the
 # ring nodes on a snapshot of the running block. Left to its operating point the
@@ -64,7 +68,7 @@ TEST_CYCLES = 24
 
 SOURCE = Path("model/countclock_model.sv")
 SELFTEST = Path("rtl/selftest.sv")
-MODEL_PARAMETERS = ("DRIVER_GAIN", "DRIVER_OFFSET", "RING_ISPEC", "RING_VT", "RING_SLOPE", "RING_THETA", "TEMP_C", "D_STOP")
+MODEL_PARAMETERS = ("DRIVER_GAIN", "DRIVER_OFFSET", "VMID_LOAD", "VMID_SOURCE_RESISTANCE", "RING_ISPEC", "RING_VT", "RING_SLOPE", "RING_THETA", "TEMP_C", "D_STOP")
 
 
 class FitError(RuntimeError):
@@ -128,6 +132,16 @@ def fit_driver(control, d, weights=None):
         raise FitError(f"the driver fit does not converge: {result.message}")
     gain, offset = (float(value) for value in result.x)
     return gain, offset, float(np.max(np.abs(gain * control + offset - d)))
+
+
+def vmid_load(source, pins, resistance):
+    """Resistance that the macro presents at VMID, from the pin voltages under a source of known resistance."""
+    pins = np.asarray(pins, dtype=float)
+    if pins.ndim != 1 or pins.size == 0 or not np.all(np.isfinite(pins)):
+        raise FitError("the VMID load needs at least one pin voltage")
+    if resistance <= 0 or np.any(pins <= 0) or np.any(pins >= source):
+        raise FitError(f"VMID at the pin must lie between 0 and the source's {source} V behind a positive resistance")
+    return float(np.mean(pins * resistance / (source - pins)))
 
 
 def worst_relative_error(values, references):
@@ -346,7 +360,7 @@ def _table(points, attribute):
     return curve, ", ".join(f"{x:.5f}, {y:.6e}" for x, y in pairs)
 
 
-def drive(corner, name, controls, points=None):
+def drive(corner, name, controls, points=None, source=BENCH_SOURCE):
     """Operating points of the bias and both drivers against the control, drawing the blocks' currents if given."""
     loads = ""
     if points:
@@ -365,7 +379,7 @@ bload vdd 0 i = pwl(v(rtop) - v(rbot), {supply_table})
 vsupply vddpin 0 {{vdd}}
 rsupply vddpin vdd 0.5
 vvmid vmidpin 0 {corner.vmid}
-rvmid vmidpin vmid 1k
+rvmid vmidpin vmid {source:g}
 vvctrl vctrlpin 0 {corner.vmid}
 rvctrl vctrlpin vctrl 1k
 ven en 0 {{vdd}}
@@ -407,8 +421,8 @@ def initial_conditions(state, snapshot):
     return "\n".join(lines) + "\n"
 
 
-def macro_run(corner, name, control, state, block, test_setting):
-    period = 1.0 / block.frequency
+def macro_run(corner, name, control, state, block, test_setting, period=None, source=BENCH_SOURCE):
+    period = period or 1.0 / block.frequency
     settle = max(MACRO_SETTLE, BLOCK_WARMUP * period)
     stop = settle + max(MACRO_WINDOW, (TEST_CYCLES if test_setting else MACRO_CYCLES) * period)
     (corner.folder / f"{name}.ic").write_text(initial_conditions(state, block.snapshot))
@@ -420,7 +434,8 @@ def macro_run(corner, name, control, state, block, test_setting):
 
 .control
 set num_threads=1
-save v(clk) v(tout) v(xdut.rtop) v(xdut.rbot)
+alter rvmid = {source:g}
+save v(clk) v(tout) v(xdut.rtop) v(xdut.rbot) i(vvmid)
 tran {_step(period) * 1e12:.4g}p {stop * 1e9:.6g}n
 write {name}.raw
 .endc
@@ -430,7 +445,10 @@ write {name}.raw
     waves = read_raw(corner.folder / f"{name}.raw")
     time, clk = waves["time"], waves["v(clk)"]
     running = full_swing(time, clk, corner.vdd, start=settle)
-    result = {"d": _average(time, waves["v(xdut.rtop)"] - waves["v(xdut.rbot)"], settle, time[-1])}
+    result = {
+        "d": _average(time, waves["v(xdut.rtop)"] - waves["v(xdut.rbot)"], settle, time[-1]),
+        "vmid_current": -_average(time, waves["i(vvmid)"], settle, time[-1]),
+    }
     if running is None:
         return result
     result["frequency"] = running[0]
@@ -520,8 +538,8 @@ endmodule
 """
 
 
-def model_frequencies(corner, parameters, controls):
-    name = "model_bench"
+def model_frequencies(corner, parameters, controls, prefix=""):
+    name = f"{prefix}model_bench"
     settings = "".join(f"    measure({control:.6f});\n" for control in controls)
     body = MODEL_BENCH_BODY.replace("VMID_LEVEL", f"{corner.vmid}").replace("SETTINGS", settings)
     bench = corner.folder / f"{name}.sv"
@@ -599,8 +617,8 @@ endmodule
 """
 
 
-def selftest_counts(corner, parameters):
-    name = "selftest_bench"
+def selftest_counts(corner, parameters, prefix=""):
+    name = f"{prefix}selftest_bench"
     body = (
         SELFTEST_BENCH_BODY.replace("VMID_LEVEL", f"{corner.vmid}")
         .replace("SETTING_LOW", f"{TEST_SETTINGS[0]}")
@@ -674,11 +692,16 @@ def run(corner, figures, failures):
         at_control[control] = block_run(corner, f"block_at_{_tag(control)}", target, center, period, command)
     points_all = points + list(at_control.values())
 
-    # final driver run, with the currents read at the compared rail differences
+    # Final driver run, with the currents read at the compared rail differences.
+    # The drivers' law is fitted against the control at the VMID pin, so that the
+    # bench's drop across its 1 kohm goes into VMID_LOAD and not into DRIVER_OFFSET.
     states = drive(corner, "drive", controls, points_all)
     held = _held(controls, states)
+    pins = [float(state["v(vmid)"][0]) for state in states]
+    at_pin = [control + 2 * (corner.vmid - pin) for control, pin in zip(controls, pins)]
     weights = [TEST_WEIGHT if control in TEST_SETTINGS else 1.0 for control in controls]
-    gain, offset, driver_residual = fit_driver(controls, [held[control] for control in controls], weights)
+    gain, offset, driver_residual = fit_driver(at_pin, [held[control] for control in controls], weights)
+    load = vmid_load(corner.vmid, pins, BENCH_SOURCE)
 
     # ring law over every full-swing block run in the span and the step below it
     usable = [point for point in points_all if point.running and point.d >= held[compared[-1]] - SPAN_STEP]
@@ -690,6 +713,7 @@ def run(corner, figures, failures):
             "driver_gain": gain,
             "driver_offset_v": offset,
             "driver_residual_mv": 1e3 * driver_residual,
+            "vmid_load_kohm": load / 1e3,
             "ring_ispec_ua": 1e6 * ring["ispec"],
             "ring_vt_v": ring["vt"],
             "ring_slope": ring["slope"],
@@ -701,6 +725,7 @@ def run(corner, figures, failures):
     parameters = {
         "DRIVER_GAIN": gain,
         "DRIVER_OFFSET": offset,
+        "VMID_LOAD": load,
         "RING_ISPEC": ring["ispec"],
         "RING_VT": ring["vt"],
         "RING_SLOPE": ring["slope"],
@@ -710,49 +735,67 @@ def run(corner, figures, failures):
     }
     (corner.folder / "model_parameters.txt").write_text("".join(f"{key} = {value!r}\n" for key, value in parameters.items()))
 
-    # whole macro at the compared controls
+    # whole macro against the model, with VMID through the bench's 1 kohm and from a stiff source
+    bench_states = {control: states[controls.index(control)] for control in compared}
+    periods = {control: 1.0 / at_control[control].frequency for control in compared}
+    bench = {**parameters, "VMID_SOURCE_RESISTANCE": BENCH_SOURCE}
+    compare(corner, "", BENCH_SOURCE, bench, compared, below, bench_states, at_control, periods, figures, failures)
+
+    stiff_states = dict(zip(compared, drive(corner, "drive_stiff", compared, points_all, source=STIFF_SOURCE)))
+    stiff_held = _held(compared, stiff_states.values())
+    periods = {control: float(np.exp(-log_frequency(stiff_held[control]))) for control in compared}
+    stiff = {**parameters, "VMID_SOURCE_RESISTANCE": STIFF_SOURCE}
+    compare(corner, "stiff_", STIFF_SOURCE, stiff, compared, below, stiff_states, at_control, periods, figures, failures)
+
+
+def compare(corner, prefix, source, parameters, compared, below, states, blocks, periods, figures, failures):
+    """Whole macro at the compared controls with VMID through source, against the model and the self-test counter on it."""
+    found = []
     macro = {}
     for control in compared:
-        state = states[controls.index(control)]
-        reading = macro_run(corner, f"macro_{_tag(control)}", control, state, at_control[control], control in TEST_SETTINGS)
+        tag = _tag(control)
+        reading = macro_run(corner, f"{prefix}macro_{tag}", control, states[control], blocks[control], control in TEST_SETTINGS, periods[control], source)
         macro[control] = reading
-        figures[f"d_macro_{_tag(control)}_v"] = reading["d"]
+        figures[f"{prefix}d_macro_{tag}_v"] = reading["d"]
+        figures[f"{prefix}vmid_macro_{tag}_ua"] = 1e6 * reading["vmid_current"]
         if "frequency" not in reading:
             if control not in below:
-                failures.append(f"the whole macro does not swing CLK full rail at a control of d = {control:.2f} V (d = {reading['d']:.4f} V)")
+                found.append(f"the whole macro does not swing CLK full rail at a control of d = {control:.2f} V (d = {reading['d']:.4f} V, VMID through {source:g} ohm)")
             continue
-        figures[f"f_macro_{_tag(control)}_ghz"] = reading["frequency"] / 1e9
+        figures[f"{prefix}f_macro_{tag}_ghz"] = reading["frequency"] / 1e9
 
     # model at the same controls
-    model = dict(zip(compared, model_frequencies(corner, parameters, compared)))
+    model = dict(zip(compared, model_frequencies(corner, parameters, compared, prefix)))
     errors = []
     for control in compared:
-        figures[f"f_model_{_tag(control)}_ghz"] = model[control] / 1e9
+        tag = _tag(control)
+        figures[f"{prefix}f_model_{tag}_ghz"] = model[control] / 1e9
         if "frequency" in macro[control]:
             if model[control] <= 0:
-                failures.append(f"the model's clock stops at a control of d = {control:.2f} V")
+                found.append(f"the model's clock stops at a control of d = {control:.2f} V (VMID through {source:g} ohm)")
                 continue
             error = worst_relative_error([model[control]], [macro[control]["frequency"]])
-            figures[f"error_{_tag(control)}_pct"] = error
+            figures[f"{prefix}error_{tag}_pct"] = error
             errors.append(error)
-    if not failures:
-        figures["error_pct"] = max(errors)
+    if not found:
+        figures[f"{prefix}error_pct"] = max(errors)
+    failures.extend(found)
 
     # self-test counter on the model against the macro's CLK/8
     expected = []
     for setting in TEST_SETTINGS:
         if "divided" not in macro[setting]:
-            failures.append(f"no CLK/8 frequency from the whole macro at d = {setting} V")
+            failures.append(f"no CLK/8 frequency from the whole macro at d = {setting} V (VMID through {source:g} ohm)")
             return
         expected.append(macro[setting]["divided"] * COUNT_WINDOW)
-        figures[f"expected_count_{_tag(setting)}"] = expected[-1]
+        figures[f"{prefix}expected_count_{_tag(setting)}"] = expected[-1]
     if not (corner.root / SELFTEST).is_file():
         failures.append(f"{SELFTEST} is missing, so the self-test counter cannot run on the model")
         return
-    counts = selftest_counts(corner, parameters)
+    counts = selftest_counts(corner, parameters, prefix)
     for setting, count in zip(TEST_SETTINGS, counts):
-        figures[f"count_{_tag(setting)}"] = count
-    figures["count_error"] = max(abs(count - value) for count, value in zip(counts, expected))
+        figures[f"{prefix}count_{_tag(setting)}"] = count
+    figures[f"{prefix}count_error"] = max(abs(count - value) for count, value in zip(counts, expected))
 
 
 def main(argv=None):

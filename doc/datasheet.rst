@@ -161,7 +161,9 @@ Operating conditions
    * - temperature
      - -20 to 85 C
    * - VMID
-     - 0.54 V from a source of at most 1 kohm (see Supply and reference
+     - 0.54 V from a source of at most 1 kohm, whose resistance times the
+       capacitance on the pin is at most 50 ns (for example 50 pF behind
+       1 kohm); 10 ohm or less for the count table (see Supply and reference
        currents)
    * - control d = 2 (VCTRL - VMID)
      - 0 to 0.8 V, VCTRL through at most 1 kohm
@@ -306,7 +308,19 @@ otherwise.
      - at most 1 count
      - 0.04
      - 0.57 (ss_cold)
-     - 0.47 ss_hot, 0.31 ff_hot
+     - 0.47 ss_hot, 0.32 ff_hot
+     - model bench
+   * - model against transistors with VMID from 10 ohm, lowest span step to d = 0.8 V
+     - at most 3 %
+     - 0.997 %
+     - 1.28 % (ff_hot)
+     - 0.77 ss_cold, 0.96 ss_hot
+     - model bench (model against extracted core)
+   * - self-test counts on the model against the transistor CLK/8, VMID from 10 ohm
+     - at most 1 count
+     - 0.38
+     - 0.62 (ss_hot)
+     - 0.55 ss_cold, 0.21 ff_hot
      - model bench
    * - COUNT less the CLK/8 rises inside its synchronised window
      - 0
@@ -348,9 +362,10 @@ otherwise.
 Test mode and self-test
 -----------------------
 
-A production tester sets the control to two fixed settings, d = 0.62 V and
-d = 0.73 V (the bottom and the top of the span at ss_cold, the slowest
-corner), and runs one measurement at each. The counter counts CLK8 over a
+A production tester drives VMID from a source of 10 ohm or less, sets the
+control to two fixed settings, d = 0.62 V and d = 0.73 V (0.24 and 0.80 GHz
+at ss_cold, the slowest corner, and 1.62 and 2.62 GHz at ff_hot), and runs
+one measurement at each. The counter counts CLK8 over a
 window of exactly 50 REFCLK cycles (1 us at 50 MHz), so COUNT is the clock
 frequency divided by 8 MHz, within one count. A sequence looks like this:
 
@@ -375,8 +390,11 @@ high, so a clock that dies at the second setting fails rather than reporting
 an old count. A CLK8 of about 7 MHz or more is measured. The count saturates
 at 511 (a 4.09 GHz counter clock).
 
-The expected counts come from the whole macro at each corner (model bench,
-transistors), and the counter on the model gives the counts below:
+The expected counts come from the whole macro at each corner with VMID from
+10 ohm (model bench, transistors), and the counter on the model, with
+VMID_SOURCE_RESISTANCE = 10, gives the counts below. Through a 1 kohm source
+the same settings count 7 to 22 % higher (101 and 204 at tt, 37 and 112 at
+ss_cold), and the model follows that too once it is told the source.
 
 .. list-table::
    :header-rows: 1
@@ -387,25 +405,25 @@ transistors), and the counter on the model gives the counts below:
      - COUNT on the model
      - Largest difference
    * - tt
-     - 100.96
-     - 204.03
-     - 101, 204
-     - 0.04
+     - 88.62
+     - 187.36
+     - 89, 187
+     - 0.38
    * - ss_cold
-     - 37.28
-     - 111.57
-     - 37, 111
-     - 0.57
+     - 30.45
+     - 99.61
+     - 31, 100
+     - 0.55
    * - ss_hot
-     - 76.16
-     - 160.47
-     - 76, 160
-     - 0.47
+     - 67.45
+     - 148.62
+     - 68, 148
+     - 0.62
    * - ff_hot
-     - 220.77
-     - 348.69
-     - 221, 349
-     - 0.31
+     - 202.06
+     - 327.21
+     - 202, 327
+     - 0.21
 
 Limits for binning should leave at least one count each side of these, plus
 the spread of the part's own frequency in mismatch (a sigma of 2.6 % at
@@ -425,8 +443,12 @@ Model
 
 model/countclock_model.sv is a real-number SystemVerilog model for the
 sensor's digital simulation. Its drivers turn the control into a rail
-difference, d = DRIVER_GAIN 2 (VCTRL - VMID) + DRIVER_OFFSET, and its ring
-runs at f = I(d) / (2 N C d) with N = 7 stages, C = 5 fF and
+difference, d = DRIVER_GAIN 2 (VCTRL - VMID_pin) + DRIVER_OFFSET, where the
+pin sits under the source's VMID as the macro's load divides it,
+VMID_pin = VMID VMID_LOAD / (VMID_LOAD + VMID_SOURCE_RESISTANCE). The user
+sets VMID_SOURCE_RESISTANCE to the resistance of the source that drives VMID
+(0 by default). The ring runs at f = I(d) / (2 N C d) with N = 7 stages,
+C = 5 fF and
 
     I(d) = RING_ISPEC x^2 / (1 + RING_THETA x),
     x = ln(1 + exp((d - RING_VT) / (2 RING_SLOPE kT/q))).
@@ -436,7 +458,8 @@ the model's clock stops. EN low holds CLK low, and TEST gates CLK/8 onto TOUT.
 The model bench fits the parameters at each corner from block runs (the ring
 with its restorer on bench rails over d, the drivers' operating points with
 the ring's current drawn) and compares the model with the whole macro from
-the lowest full-swing step of the span to d = 0.8 V.
+the lowest full-swing step of the span to d = 0.8 V, once with VMID through
+the bench's 1 kohm and once from 10 ohm.
 
 The fitted parameters per corner (model bench, fitted to the drawn core
 extracted and compared with the whole macro on transistors):
@@ -455,10 +478,15 @@ extracted and compared with the whole macro on transistors):
      - 0.9591
      - 0.9222
    * - DRIVER_OFFSET (mV)
-     - 56.2
-     - 42.8
-     - 47.5
-     - 83.1
+     - 41.4
+     - 29.0
+     - 33.8
+     - 67.1
+   * - VMID_LOAD (kohm)
+     - 67.26
+     - 73.46
+     - 74.81
+     - 61.22
    * - RING_ISPEC (uA)
      - 4.665
      - 3.212
@@ -484,17 +512,24 @@ extracted and compared with the whole macro on transistors):
      - 0.600
      - 0.550
      - 0.400
-   * - worst error against the whole macro
+   * - worst error against the whole macro, VMID through 1 kohm
      - 0.073 %
      - 0.53 %
      - 1.16 %
      - 1.80 %
+   * - worst error against the whole macro, VMID from 10 ohm
+     - 0.997 %
+     - 0.77 %
+     - 0.96 %
+     - 1.28 %
 
-The drivers hold d 40 to 80 mV above the control, mostly from the VMID current
-through the bench's 1 kohm and the bottom divider's offset, which the fit
-carries in DRIVER_OFFSET. The largest errors sit at the ends of the span,
-where the EKV law with one slope meets the ring's start; at the test settings
-the model is within 0.16 % of the transistors at every corner.
+The drivers' law is fitted against VMID at the pin, so DRIVER_OFFSET holds
+the drivers' own offset and not the drop across the bench's source, and
+VMID_LOAD is read from that drop. The largest errors sit at the ends of the
+span, where the EKV law with one slope meets the ring's start. At the test
+settings the model is within 0.16 % of the transistors at every corner
+through 1 kohm and within 0.25 % from 10 ohm, where the drivers' gain,
+fitted on VCTRL, stands in for their response to VMID.
 
 Period jitter
 -------------
@@ -704,10 +739,26 @@ Blocks
 Supply and reference currents
 -----------------------------
 
-The VMID input feeds the bottom driver's reference divider, and while EN is
-low it also feeds the held rails' sense divider. The bench drives it through
-1 kohm, and every microampere that the macro draws there lowers VMID by 1 mV
-and so raises d by 2 mV, so VMID should come from a source well under 1 kohm.
+The VMID input feeds the bottom driver's reference divider, which loads it
+with 61 to 75 kohm while the macro runs (VMID_LOAD in the model), and while
+EN is low it also feeds the held rails' sense divider. The drop of that
+current across the source's resistance lowers the pin and raises d by twice
+as much, about 14 mV through the bench's 1 kohm. The rows are signed off
+with VMID through 1 kohm. From a 10 ohm source the clock at a given control
+is lower. At d = 0.8 V it runs at 1.303 GHz at ss_cold (1.415 GHz through
+1 kohm), and the lowest span step runs at 0.26 to 0.36 GHz over the four
+corners, so both span rows still hold, and the model, told the source,
+holds within 1.28 % (model bench, whole macro, settled preset runs). The
+other rows were not rerun from a stiff source.
+
+The VMID current falls by about 6 uA as EN rises, so a capacitor on the pin
+settles with the source's resistance and holds d off its final value after
+enable. With 50 pF behind 1 kohm (50 ns) the divided clock is within
+0.071 % of its final frequency 300 ns after enable at tt, 0.018 % at
+ss_cold, 0.117 % at ss_hot and 0.129 % at ff_hot, against
+4.87 % at ss_cold with 330 pF (wake_vmid deck, the wake bench's d = 0.7 V,
+extracted core, ``make wake-vmid``). Keep the source's time constant at
+50 ns or less.
 
 .. list-table::
    :header-rows: 1

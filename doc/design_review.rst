@@ -639,3 +639,20 @@ extracted and the bias, drivers and enable filter as schematics.
      - reasons for the widths, the length and the second inverter's tap
      - circuits/ring.spice; the edge balance from the ring on stiff rails
        at ss_cold
+
+Faults found after landing
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 36 24
+
+   * - Fault
+     - Severity
+     - Fix
+     - Covering run
+   * - Model and count table held only with VMID through 1 kohm
+     - major
+     - model carries the source's resistance and the macro's VMID load;
+       counts stated for a 10 ohm test source
+     - model bench, stiff-source rows

@@ -481,6 +481,26 @@ Divide ratio one count short
   period held eight CLK periods. Both ends of the count now move back by half
   a CLK period; the same run reads 8.
 
+Model fitted with the bench's VMID drop
+  The bottom driver's reference divider loads VMID with 61 to 75 kohm, so
+  the bench's 1 kohm source left the pin about 7 mV low and d about 14 mV
+  high. The model took that drop into DRIVER_OFFSET, and with VMID from
+  a 10 ohm source it read 22.56 % fast at ss_cold, d = 0.62 V, and the
+  self-test on it 11.4 counts high (model bench, stiff comparison, before the
+  fix). Making the divider draw less brings back the tail after enable (see
+  Divider tail after enable), so the model now carries the source instead:
+  the drivers' law is fitted against VMID at the pin, the load is a parameter
+  (VMID_LOAD), and the user sets VMID_SOURCE_RESISTANCE. The same run then
+  reads 0.77 % and 0.55 counts, and the worst corner 1.28 % (ff_hot).
+
+Decoupling on VMID slows the wake
+  The VMID current steps from about 13.6 uA to 7.3 uA as EN rises, so a
+  capacitor on the pin settles with the source's resistance. With 330 pF
+  behind 1 kohm the divided clock was 4.87 % off 300 ns after enable at
+  ss_cold (wake_vmid deck, d = 0.7 V, extracted core). With 50 pF it was
+  0.018 % there and at most 0.129 % at the other corners, so the datasheet
+  limits the source's time constant to 50 ns.
+
 Gated restorer (not landed)
   The notes from here to the end concern the restorer with clock gates,
   parking, footers and wider limiters, which was drawn and simulated whole

@@ -5,12 +5,19 @@
 // at f = I(d) / (2 N C d), with I(d) the EKV interpolation of a drain current
 // softened by mobility degradation. CLK, CLK/8 and TOUT are events; EN low holds
 // CLK low and TEST gates CLK/8 onto TOUT. The defaults are a first fit to the span
-// bench's typical-corner readings with the drivers taken as ideal, which the counter's
-// testbench uses; the model bench passes each corner's own fit as parameters.
+// bench's typical-corner readings with the drivers taken as ideal and VMID from a
+// stiff source, which the counter's testbench uses; the model bench passes each
+// corner's own fit as parameters. Set VMID_SOURCE_RESISTANCE to the resistance of
+// the source that drives VMID.
 module countclock_model #(
-    // rail drivers: d = DRIVER_GAIN * 2 (VCTRL - VMID) + DRIVER_OFFSET
+    // rail drivers: d = DRIVER_GAIN * 2 (VCTRL - VMID at the pin) + DRIVER_OFFSET
     parameter real DRIVER_GAIN = 1.0,
     parameter real DRIVER_OFFSET = 0.0,
+
+    // The reference divider loads the VMID pin with VMID_LOAD to VSS, so the pin
+    // sits under the source by the share that the source's resistance takes.
+    parameter real VMID_LOAD = 67.3e3,
+    parameter real VMID_SOURCE_RESISTANCE = 0.0,
 
     // ring current I(d) = RING_ISPEC x^2 / (1 + RING_THETA x),
     // x = ln(1 + exp((d - RING_VT) / (2 RING_SLOPE UT)))
@@ -39,7 +46,9 @@ module countclock_model #(
   logic [2:0] divider = 3'b000;
 
   function automatic real rail_difference(input real control, input real mid);
-    return DRIVER_GAIN * 2.0 * (control - mid) + DRIVER_OFFSET;
+    real pin;
+    pin = mid * VMID_LOAD / (VMID_LOAD + VMID_SOURCE_RESISTANCE);
+    return DRIVER_GAIN * 2.0 * (control - pin) + DRIVER_OFFSET;
   endfunction
 
   function automatic real ring_current(input real d);

@@ -17,6 +17,7 @@ from countclock.model import (
     ring_frequency,
     span_bottom,
     span_steps,
+    vmid_load,
     worst_relative_error,
 )
 from countclock.post import PostError
@@ -84,6 +85,17 @@ def test_fits_refuse_bad_weights():
 def test_driver_fit_refuses_a_missing_point():
     with pytest.raises(FitError):
         fit_driver([0.6, 0.7, 0.8], [0.62, np.nan, 0.81])
+
+
+def test_vmid_load_recovers_the_divider_behind_a_known_source():
+    pins = 0.54 * 73.5e3 / (73.5e3 + np.array([1000.0, 1000.0]))
+    assert vmid_load(0.54, pins, 1000.0) == pytest.approx(73.5e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("pins, resistance", [([], 1000.0), ([0.54], 1000.0), ([0.55], 1000.0), ([np.nan], 1000.0), ([0.53], 0.0)])
+def test_vmid_load_refuses_a_pin_that_no_load_explains(pins, resistance):
+    with pytest.raises(FitError):
+        vmid_load(0.54, pins, resistance)
 
 
 @pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
@@ -171,13 +183,11 @@ def test_parse_counts_refuses_a_missing_count(output):
         parse_counts(output, (0.62, 0.73))
 
 
-def test_model_runs_at_the_fitted_law(tmp_path):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("Icarus Verilog is not on PATH")
-    corner = SimpleNamespace(folder=tmp_path, root=ROOT, vmid=0.54)
+def _parameters(**changes):
     parameters = {
         "DRIVER_GAIN": 0.95,
         "DRIVER_OFFSET": 0.03,
+        "VMID_LOAD": 73.5e3,
         "RING_ISPEC": KNOWN["ispec"],
         "RING_VT": KNOWN["vt"],
         "RING_SLOPE": KNOWN["slope"],
@@ -185,8 +195,29 @@ def test_model_runs_at_the_fitted_law(tmp_path):
         "TEMP_C": 85.0,
         "D_STOP": 0.45,
     }
+    return {**parameters, **changes}
+
+
+def test_model_runs_at_the_fitted_law(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not on PATH")
+    corner = SimpleNamespace(folder=tmp_path, root=ROOT, vmid=0.54)
     controls = [0.8, 0.6, 0.4]
-    measured = model_frequencies(corner, parameters, controls)
+    measured = model_frequencies(corner, _parameters(), controls)
     expected = ring_frequency(0.95 * np.array(controls[:2]) + 0.03, temp_c=85.0, **KNOWN)
     assert measured[:2] == pytest.approx(list(expected), rel=1e-5)
     assert measured[2] == 0.0
+
+
+@pytest.mark.parametrize("source", [0.0, 1000.0])
+def test_model_lowers_vmid_by_its_source_share(tmp_path, source):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not on PATH")
+    corner = SimpleNamespace(folder=tmp_path, root=ROOT, vmid=0.54)
+    controls = np.array([0.8, 0.62])
+    measured = model_frequencies(corner, _parameters(VMID_SOURCE_RESISTANCE=source), list(controls))
+
+    # a 7.3 uA drop across 1 kohm raises d by twice the drop, through the drivers' gain
+    drop = 0.54 * source / (73.5e3 + source)
+    expected = ring_frequency(0.95 * (controls + 2 * drop) + 0.03, temp_c=85.0, **KNOWN)
+    assert measured == pytest.approx(list(expected), rel=1e-5)

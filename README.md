@@ -18,7 +18,7 @@ islcountclock is a counter-clock macro for the column single-slope (Wilkinson) A
 
 ## Results
 
-The figures come from one whole run of `.ci/run` on a clean clone (repeated for this landing with the same figures to the last digit) (`signoff run` of signoff/islcountclock.toml, signoff/selftest.toml and signoff/core.toml) at the four corners, tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the ring, restorer and first divider stage extracted from the drawn core (capacitance only) and the bias, drivers, enable filter and test gate as schematics. The duty rows come from 20 fixed-seed mismatch samples at ss_cold in the same run. Supply, power and the duty settings start from preset rails and are refused unless their last two windows agree within 0.1 % (0.1 point of duty); the span's top is read from 240 ns under the same guard, and its steps from 40 ns, where the clock still runs a few percent high. Swings are read per cycle and clipped to the rails. The model rows compare the real-number model with these transistors; the logic and flow rows come from the counter's RTL and its routed layout.
+The figures come from one whole run of `.ci/run` on a clean clone (repeated for this landing with the same figures to the last digit) (`signoff run` of signoff/islcountclock.toml, signoff/selftest.toml and signoff/core.toml) at the four corners, tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the ring, restorer and first divider stage extracted from the drawn core (capacitance only) and the bias, drivers, enable filter and test gate as schematics. The duty rows come from 20 fixed-seed mismatch samples at ss_cold in the same run. Supply, power and the duty settings start from preset rails and are refused unless their last two windows agree within 0.1 % (0.1 point of duty); the span's top is read from 240 ns under the same guard, and its steps from 40 ns, where the clock still runs a few percent high. Swings are read per cycle and clipped to the rails. The model rows compare the real-number model with these transistors, with VMID through the bench's 1 kohm and, in two rows of the project's own, from a 10 ohm source, with the model told the source's resistance; the logic and flow rows come from the counter's RTL and its routed layout.
 
 | Row | Limit | Worst (corner) | Other corners | Status |
 |---|---|---|---|---|
@@ -43,6 +43,8 @@ The figures come from one whole run of `.ci/run` on a clean clone (repeated for 
 | CLK's longest period after a 2 ns EN-low pulse, against the settled period | at most 1.5 | 1.0006 (ff_hot) | 1.0000 tt, 1.0002 ss_cold, 1.0002 ss_hot | met |
 | model against transistors | at most 3 % | 1.80 % (ff_hot) | 0.072 tt, 0.53 ss_cold, 1.16 ss_hot | met |
 | self-test counts on the model against the transistors | at most 1 count | 0.57 (ss_cold) | 0.04 tt, 0.47 ss_hot, 0.32 ff_hot | met |
+| model against transistors, VMID from 10 ohm | at most 3 % | 1.28 % (ff_hot) | 0.997 tt, 0.77 ss_cold, 0.96 ss_hot | met |
+| self-test counts on the model against the transistors, VMID from 10 ohm | at most 1 count | 0.62 (ss_hot) | 0.38 tt, 0.55 ss_cold, 0.21 ff_hot | met |
 | counter in the loop on the transistor clock (tt): COUNT less the CLK8 rises in its window | 0 | 0 | 101 counts | met |
 | self-test testbench failures, unknown outputs after reset | 0 | 0 and 0 | RTL | met |
 | counter routed: violations, setup and hold slack | 0, at least 0 ns | 0, 0.393 ns, 0.111 ns | slow and fast corners, 5 % derate | met |
@@ -81,6 +83,7 @@ Benches kept outside CI, each in its own run folder under build/runs:
 | `make rails-dc`, `make rails-wake`, `make rails-mismatch` | the rail drivers alone: d against VCTRL at three supplies, d after enable and after a 20 ns pulse, 20 mismatch samples |
 | `make duty-split` | duty spread from ring and restorer mismatch apart (about 30 minutes) |
 | `make ring-alone`, `make divider-alone` | the ring and restorer on stiff rails, the divider chain with the test gate |
+| `make wake-vmid` | the wake deck with 50 pF on VMID behind 1 kohm at the four corners, and 330 pF at ss_cold (datasheet, Supply and reference currents) |
 | `make jitter` | the period-jitter estimate from .noise at tt (doc/datasheet.rst) |
 | `make plots` | the datasheet's curves from the last whole sign-off run, and the picture of the drawn core |
 
