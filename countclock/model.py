@@ -422,11 +422,13 @@ def initial_conditions(state, snapshot):
 
 
 def macro_run(corner, name, control, state, block, test_setting, period=None, source=BENCH_SOURCE):
+    """Whole macro from preset rails and ring at a control; at a test setting also CLK/8 from TOUT."""
     period = period or 1.0 / block.frequency
-    settle = max(MACRO_SETTLE, BLOCK_WARMUP * period)
-    stop = settle + max(MACRO_WINDOW, (TEST_CYCLES if test_setting else MACRO_CYCLES) * period)
     (corner.folder / f"{name}.ic").write_text(initial_conditions(state, block.snapshot))
-    deck = corner.head(f"{name}: whole macro at a control of d = {control:.2f} V, test output on") + f"""
+    for _ in range(2):
+        settle = max(MACRO_SETTLE, BLOCK_WARMUP * period)
+        stop = settle + max(MACRO_WINDOW, (TEST_CYCLES if test_setting else MACRO_CYCLES) * period)
+        deck = corner.head(f"{name}: whole macro at a control of d = {control:.2f} V, test output on") + f"""
 .include circuits/countclock.spice
 .include benches/macro.spice
 .param d = {control:.6f}
@@ -441,27 +443,40 @@ write {name}.raw
 .endc
 .end
 """
-    corner.simulate(name, deck)
-    waves = read_raw(corner.folder / f"{name}.raw")
-    time, clk = waves["time"], waves["v(clk)"]
-    running = full_swing(time, clk, corner.vdd, start=settle)
-    result = {
-        "d": _average(time, waves["v(xdut.rtop)"] - waves["v(xdut.rbot)"], settle, time[-1]),
-        "vmid_current": -_average(time, waves["i(vvmid)"], settle, time[-1]),
-    }
-    if running is None:
-        return result
-    result["frequency"] = running[0]
-    if test_setting:
+        corner.simulate(name, deck)
+        waves = read_raw(corner.folder / f"{name}.raw")
+        time, clk = waves["time"], waves["v(clk)"]
+        running = full_swing(time, clk, corner.vdd, start=settle)
+        result = {
+            "d": _average(time, waves["v(xdut.rtop)"] - waves["v(xdut.rbot)"], settle, time[-1]),
+            "vmid_current": -_average(time, waves["i(vvmid)"], settle, time[-1]),
+        }
+        if running is None:
+            return result
+        result["frequency"] = running[0]
+        if not test_setting:
+            return result
+
+        # A clock much slower than its block run leaves under two TOUT periods
+        # in the window, so the run is repeated once at the clock's own period.
         level, band = corner.vdd / 2, 0.4 * corner.vdd
         divided, _ = crossings(time, waves["v(tout)"], level, band, settle)
-        if len(divided) < 2:
-            raise PostError(f"{name}: {len(divided)} TOUT rising edges in the window, two needed")
-        clock, _ = crossings(time, clk, level, band, settle)
-        counted = np.count_nonzero((clock > divided[0]) & (clock <= divided[-1]))
-        if counted != 8 * (len(divided) - 1):
-            raise PostError(f"{name}: {counted} CLK edges over {len(divided) - 1} TOUT periods")
-        result["divided"] = (len(divided) - 1) / (divided[-1] - divided[0])
+        if len(divided) >= 3:
+            break
+        period = 1.0 / running[0]
+    else:
+        raise PostError(f"{name}: {len(divided)} TOUT rising edges in the window twice, three needed")
+
+    # TOUT rises a fixed delay after a CLK rise, so both ends of the count move
+    # back by half a CLK period, as in the function bench.
+    clock, _ = crossings(time, clk, level, band)
+    half = 0.5 / running[0]
+    if not clock[0] < divided[0] - half:
+        raise PostError(f"{name}: CLK does not rise before the first whole TOUT period")
+    counted = np.count_nonzero((clock > divided[0] - half) & (clock <= divided[-1] - half))
+    if counted != 8 * (len(divided) - 1):
+        raise PostError(f"{name}: {counted} CLK edges over {len(divided) - 1} TOUT periods")
+    result["divided"] = (len(divided) - 1) / (divided[-1] - divided[0])
     return result
 
 

@@ -501,6 +501,18 @@ Decoupling on VMID slows the wake
   0.018 % there and at most 0.129 % at the other corners, so the datasheet
   limits the source's time constant to 50 ns.
 
+CLK/8 window of the model bench under a slow macro
+  The model bench's whole-macro runs last 24 periods of the clock that the
+  block runs predict, and counted CLK rises between TOUT rises without the
+  half-period shift of the function bench (see Divide ratio one count
+  short). With the ring well fault, whose macro runs about a quarter slower
+  than its blocks, the 10 ohm run at ff_hot, d = 0.62 V, held only two TOUT
+  rises and counted 7 CLK rises over one TOUT period, so the bench stopped
+  and the model row gave no value rather than a miss (clean-clone CI run).
+  A run with fewer than three TOUT rises is now repeated once at the clock's
+  own period, and the count moves back by half a CLK period. The same fault
+  run now reads 73.59 % on the model row at ff_hot.
+
 Gated restorer (not landed)
   The notes from here to the end concern the restorer with clock gates,
   parking, footers and wider limiters, which was drawn and simulated whole
