@@ -119,3 +119,13 @@ tt (966 s). A run before it, with a 20-sample duty run on two more cores
 beside it, stopped the wake bench at ff_hot at the 30-minute limit, so the
 wake bench is now allowed 45 minutes. Each core_ring run, with its 1.0 GHz
 search, took 47 to 75 s.
+
+Clean-clone run with the stiff VMID comparison
+----------------------------------------------
+
+The landing that added the model bench's runs with VMID from 10 ohm ran
+``.ci/run`` on a clean clone with an empty HOME and nothing else on the
+machine: 25 minutes 36 seconds of wall time, exit 0. The macro's spec rows
+took 996 s and its faults 507 s, the counter-in-the-loop run 732 s, and the
+core's rows 196 s. The model bench's simulations took 159 to 191 s of CPU a
+corner with both VMID sources.
