@@ -13,7 +13,7 @@ from scipy.optimize import least_squares
 
 from countclock.bench import BLOCKS, signoff_environment, simulate, write_spiceinit
 from countclock.measure import MeasureError, crossings
-from countclock.post import SPAN_STEP, SPAN_TOP, PostError, full_swing
+from countclock.post import SPAN_STEP, SPAN_TOP, PostError, clock_rises_between, full_swing
 from countclock.rawfile import RawFileError, read_raw
 
 TEST_SETTINGS = (0.62, 0.73)
@@ -467,13 +467,8 @@ write {name}.raw
     else:
         raise PostError(f"{name}: {len(divided)} TOUT rising edges in the window twice, three needed")
 
-    # TOUT rises a fixed delay after a CLK rise, so both ends of the count move
-    # back by half a CLK period, as in the function bench.
     clock, _ = crossings(time, clk, level, band)
-    half = 0.5 / running[0]
-    if not clock[0] < divided[0] - half:
-        raise PostError(f"{name}: CLK does not rise before the first whole TOUT period")
-    counted = np.count_nonzero((clock > divided[0] - half) & (clock <= divided[-1] - half))
+    counted = clock_rises_between(clock, divided[0], divided[-1], 0.5 / running[0])
     if counted != 8 * (len(divided) - 1):
         raise PostError(f"{name}: {counted} CLK edges over {len(divided) - 1} TOUT periods")
     result["divided"] = (len(divided) - 1) / (divided[-1] - divided[0])

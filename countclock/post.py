@@ -251,6 +251,19 @@ def wake(folder, vdd):
     return figures
 
 
+def clock_rises_between(clock_rises, begin, end, half):
+    """CLK rises over the TOUT periods from begin to end.
+
+    TOUT rises a fixed delay after a CLK rise, and where that delay sits near a
+    whole CLK period a count between the TOUT rises themselves came out one
+    short, so both ends of the count move back by half a CLK period.
+    """
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    if not clock_rises.size or not clock_rises[0] < begin - half:
+        raise PostError("CLK does not rise before the first whole TOUT period")
+    return int(np.count_nonzero((clock_rises > begin - half) & (clock_rises <= end - half)))
+
+
 def function(folder, vdd):
     time, clk = _wave(folder, "function_test.raw", "v(clk)")
     _, tout = _wave(folder, "function_test.raw", "v(tout)")
@@ -265,15 +278,10 @@ def function(folder, vdd):
         raise PostError("the counter clock does not run full swing at the top of the control range")
     divided = (len(divided_rises) - 1) / (end - begin)
     # Counting CLK rises over whole TOUT periods gives the ratio of the two
-    # frequencies over one interval, free of the slow drift of the rails. TOUT
-    # rises a fixed delay after a CLK rise, and where that delay sits near a
-    # whole CLK period a count between the TOUT rises themselves came out one
-    # short, so both ends of the count move back by half a CLK period.
+    # frequencies over one interval, free of the slow drift of the rails.
     clock_rises, _ = crossings(time, clk, vdd / 2, 0.4 * vdd)
     half = np.median(np.diff(clock_rises)) / 2 if len(clock_rises) > 2 else np.inf
-    if not clock_rises[0] < begin - half:
-        raise PostError("CLK does not rise before the first whole TOUT period")
-    counted = np.count_nonzero((clock_rises > begin - half) & (clock_rises <= end - half))
+    counted = clock_rises_between(clock_rises, begin, end, half)
     figures = {
         "f_clk_ghz": clock[0] / 1e9,
         "clk_duty_pct": clock[1],

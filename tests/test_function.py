@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from conftest import write_raw
-from countclock.post import ENABLE_OFF, ENABLE_ON, FUNCTION_HIGH_SUPPLY, PostError, enable_edges, function
+from countclock.post import ENABLE_OFF, ENABLE_ON, FUNCTION_HIGH_SUPPLY, PostError, clock_rises_between, enable_edges, function
 
 VDD = 1.2
 STEP = 10e-12
@@ -139,3 +139,18 @@ def test_divide_ratio_when_tout_rises_with_a_clk_edge(tmp_path):
         tout = np.where((time >= first + 1e-12) & (time < first + 4e-9 + 1e-12), VDD, tout)
     write_raw(tmp_path / "function_test.raw", {"time": time, "v(clk)": clk, "v(tout)": tout})
     assert function(tmp_path, VDD)["divide_ratio"] == 8
+
+
+def test_clock_count_holds_when_tout_sits_on_a_clock_rise():
+    # TOUT rises about a whole CLK period after the rise that toggles it, a
+    # little early at one end and a little late at the other
+    rises = np.arange(0.0, 30.0, 1.0)
+    assert clock_rises_between(rises, 7.99, 16.01, 0.5) == 8
+    assert clock_rises_between(rises, 7.99, 24.01, 0.5) == 16
+
+
+def test_clock_count_needs_a_rise_before_the_first_period():
+    with pytest.raises(PostError):
+        clock_rises_between(np.arange(8.0, 30.0, 1.0), 7.99, 16.01, 0.5)
+    with pytest.raises(PostError):
+        clock_rises_between([], 7.99, 16.01, 0.5)
