@@ -486,9 +486,10 @@ Model fitted with the bench's VMID drop
   the bench's 1 kohm source left the pin about 7 mV low and d about 14 mV
   high. The model took that drop into DRIVER_OFFSET, and with VMID from
   a 10 ohm source it read 22.56 % fast at ss_cold, d = 0.62 V, and the
-  self-test on it 11.4 counts high (model bench, stiff comparison, before the
-  fix). Making the divider draw less brings back the tail after enable (see
-  Divider tail after enable), so the model now carries the source instead:
+  self-test on it 11.4 counts high (model bench with the drawn core
+  extracted, stiff comparison, before the fix). Making the divider draw less
+  brings back the tail after enable (see Divider tail after enable), so the
+  model now carries the source instead:
   the drivers' law is fitted against VMID at the pin, the load is a parameter
   (VMID_LOAD), and the user sets VMID_SOURCE_RESISTANCE. The same run then
   reads 0.77 % and 0.55 counts, and the worst corner 1.28 % (ff_hot).
