@@ -12,7 +12,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: cosim jitter setup typical test pytest layout signoff lock plots ring-alone divider-alone duty-split nominal-copies rails-dc rails-wake rails-mismatch crossings crossings-duty wake-vmid
+.PHONY: cosim jitter setup typical test pytest layout signoff lock plots ring-alone divider-alone duty-split nominal-copies rails-dc rails-wake rails-mismatch crossings crossings-duty wake-vmid duty-band
 
 setup: $(VENV)/installed
 
@@ -63,6 +63,12 @@ crossings: layout
 # the duty bench's 20 samples at sf, 85 C, 1.08 V, where the restorer's duty leans (about an hour on 2 cores)
 crossings-duty: layout
 	signoff sim benches/crossings.toml duty --corner sf_hot -j 2 --out build/crossings-duty
+
+# the duty over the band at ss_cold on a further draw of 60 samples (seed 1, not the duty rows'
+# draw): each sample read settled at the controls that give 1.0 and 0.5 GHz (about 15 minutes
+# on 6 cores); its rows, duty_band_low and duty_band_high, are in benches/duty.toml
+duty-band: layout
+	signoff sim benches/duty.toml duty_band --corner ss_cold --seed 1 -j 6 --out build/duty-band
 
 # the wake deck with decoupling on VMID behind the bench's 1 kohm: 50 pF at every corner, then
 # 330 pF at ss_cold, which misses the wake row (about 25 minutes on 4 cores)

@@ -1,6 +1,6 @@
 """Command benches of the whole macro: supply rejection, power and duty.
 
-Run by signoff as `python3 -m countclock.bench {supply,power,duty}` from the
+Run by signoff as `python3 -m countclock.bench {supply,power,duty,duty_band}` from the
 project root. Each run writes its own decks into $SIGNOFF_DIR around the
 corner's $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST, and reads back the
 raw files.
@@ -61,6 +61,13 @@ BLOCK_SPREAD = 0.016
 # seed the block runs
 DUTY_START = 250e-9
 DUTY_SETTINGS = (("span", 0.745, 1.05e-9), ("low", 0.62, 3.6e-9))
+
+# duty over the band: the control of each end of the span, 1.0 and 0.5 GHz, searched for each
+# sample from its control at ss_cold with no mismatch, along the rise of ln f against d there
+# (about 10 per volt between the duty bench's two settings), and read within 1 % of the end
+BAND_ENDS = (("top", 1.0e9, 0.741), ("bottom", 0.5e9, 0.672))
+BAND_SLOPE = 10.0
+BAND_TOLERANCE = 0.01
 
 
 def signoff_environment():
@@ -279,10 +286,10 @@ write {name}.raw
         self.last = read_raw(self.folder / f"{name}.raw")
         return self.last
 
-    def settled(self, control, vdd, period):
+    def settled(self, control, vdd, period, guard="frequency"):
         """Settled frequency and duty at a control, None where the clock does not run full swing.
 
-        A frequency that still drifts raises SettleError.
+        A frequency, or with guard "duty" a duty, that still drifts raises SettleError.
         """
         try:
             waves = self.preset_run(control, vdd, period)
@@ -291,32 +298,39 @@ write {name}.raw
         time, clk = waves["time"], waves["v(clk)"]
         if full_swing(time, clk, vdd, start=time[-1] - 2 * SETTLED_WINDOW) is None:
             return None
-        return settled(time, clk, vdd, f"the run at d = {control:.4f} V and {vdd} V")
+        return settled(time, clk, vdd, f"the run at d = {control:.4f} V and {vdd} V", guard=guard)
 
 
-def find_control(macro, target, vdd):
-    """Secant search on log settled frequency for the d that gives target; returns d and its reading."""
+def find_control(macro, target, vdd, starts=(0.8, 0.7), slope=None, tolerance=SEARCH_TOLERANCE, guard="frequency"):
+    """Secant search on log settled frequency for the d that gives target; returns d and its reading.
+
+    The search runs the controls in starts first. Given slope, the rise of ln f per volt, a
+    lone running point is followed by a step along it, so that a search that starts near its
+    target needs two runs. Each run is read under guard, as in Macro.settled.
+    """
     points = []
 
     def measure(d):
         # the block runs take their period from the nearest running point
         running = [point for point in points if point[1] > 0]
         nearest = min(running, key=lambda point: abs(point[0] - d))[1] if running else target
-        reading = macro.settled(d, vdd, 1.0 / nearest)
+        reading = macro.settled(d, vdd, 1.0 / nearest, guard)
         points.append((d, reading["frequency"] if reading else 0.0, reading))
 
-    for d in (0.8, 0.7):
+    for d in starts:
         measure(d)
     for _ in range(SEARCH_STEPS):
         d1, f1, reading = points[-1]
-        if f1 > 0 and abs(f1 / target - 1) < SEARCH_TOLERANCE:
+        if f1 > 0 and abs(f1 / target - 1) < tolerance:
             return d1, reading
         running = [point for point in points if point[1] > 0]
-        if len(running) < (1 if f1 <= 0 else 2):
-            raise PostError("the clock does not run at d = 0.7 or 0.8 V")
+        if len(running) < (1 if f1 <= 0 or slope else 2):
+            raise PostError(f"the clock does not run at d = {' or '.join(f'{d:g}' for d in starts)} V")
         if f1 <= 0:
             # the clock stopped: halve the way back to the lowest running point
             d_next = (d1 + min(point[0] for point in running)) / 2
+        elif len(running) == 1:
+            d_next = d1 + (math.log(target) - math.log(f1)) / slope
         else:
             (d0, f0, _), (d1, f1, _) = running[-2:]
             if f0 == f1 or d0 == d1:
@@ -325,7 +339,7 @@ def find_control(macro, target, vdd):
             d_next = d1 + (math.log(target) - math.log(f1)) / slope
         measure(min(max(d_next, 0.05), 0.8))
     d1, f1, reading = points[-1]
-    if f1 > 0 and abs(f1 / target - 1) < SEARCH_TOLERANCE:
+    if f1 > 0 and abs(f1 / target - 1) < tolerance:
         return d1, reading
     raise PostError(f"no d within {SEARCH_STEPS} steps gives {target / 1e9} GHz; last d = {d1:.4f} V, {f1 / 1e9:.4f} GHz")
 
@@ -391,7 +405,19 @@ def duty(macro, figures):
     figures.update(post.duty(macro.folder, macro.vdd))
 
 
-BENCHES = {"supply": supply, "power": power, "duty": duty}
+def duty_band(macro, figures):
+    # each end read settled, its duty held still as in the duty bench
+    duties = []
+    for end, target, guess in BAND_ENDS:
+        d, reading = find_control(macro, target, macro.vdd, (guess,), BAND_SLOPE, BAND_TOLERANCE, guard="duty")
+        figures[f"d_{end}_v"] = d
+        _record(figures, end, reading)
+        duties.append(reading["duty"])
+    figures["duty_min_pct"] = min(duties)
+    figures["duty_max_pct"] = max(duties)
+
+
+BENCHES = {"supply": supply, "power": power, "duty": duty, "duty_band": duty_band}
 
 
 def main(argv=None):

@@ -62,7 +62,7 @@ class FakeMacro:
         self.low_slope = low_slope or slope
         self.controls = []
 
-    def settled(self, control, vdd, period):
+    def settled(self, control, vdd, period, guard="frequency"):
         self.controls.append(control)
         if control < self.d_stop:
             return None
@@ -97,3 +97,15 @@ def test_search_from_a_stopped_second_point():
     d, reading = find_control(macro, 1.8e9, 1.08)
     assert macro.controls[:3] == [0.8, 0.7, pytest.approx(0.75)]
     assert reading["frequency"] == pytest.approx(1.8e9, rel=SEARCH_TOLERANCE)
+
+
+def test_search_from_one_start_along_a_slope():
+    # ln f rises 1/0.06 per volt; a slope of 10 per volt overshoots a little, and the secant ends it
+    macro = FakeMacro()
+    target = 0.5e9
+    d, reading = find_control(macro, target, 1.08, starts=(0.69,), slope=10.0, tolerance=0.01)
+    assert macro.controls[0] == 0.69
+    assert reading["frequency"] == pytest.approx(target, rel=0.01)
+    assert len(macro.controls) <= 4
+    with pytest.raises(PostError, match="does not run at d = 0.6 V"):
+        find_control(FakeMacro(d_stop=0.9), target, 1.08, starts=(0.6,), slope=10.0)

@@ -80,6 +80,7 @@ Benches kept outside CI, each in its own run folder under build/runs:
 | `make layout` | the gdstk script that draws the ring, restorer and first divider stage into build/gds |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.rst) |
 | `make crossings-duty` | the duty bench's 20 samples at sf, 85 C, 1.08 V (doc/crossings.rst) |
+| `make duty-band` | a further draw of 60 mismatch samples at ss_cold (seed 1), each read settled at 1.0 and 0.5 GHz, the ends of the span; rows duty_band_low and duty_band_high in benches/duty.toml (about 15 minutes on 6 cores; datasheet, Mismatch) |
 | `make rails-dc`, `make rails-wake`, `make rails-mismatch` | the rail drivers alone: d against VCTRL at three supplies, d after enable and after a 20 ns pulse, 20 mismatch samples |
 | `make duty-split` | duty spread from ring and restorer mismatch apart (about 30 minutes) |
 | `make ring-alone`, `make divider-alone` | the ring and restorer on stiff rails, the divider chain with the test gate |
@@ -92,7 +93,7 @@ Benches kept outside CI, each in its own run folder under build/runs:
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a file, with the reason for each size beside the device |
-| benches/ | ngspice decks; `macro.spice` is the shared fixture of the whole macro; `crossings.toml` for the crossings |
+| benches/ | ngspice decks; `macro.spice` is the shared fixture of the whole macro; `crossings.toml` for the crossings, `duty.toml` for the further duty draw |
 | countclock/ | Python measurement of frequency, duty, swing and edges from ngspice raw files, the command benches that search the control, the model bench and the logic bench |
 | model/ | the real-number SystemVerilog model of the macro |
 | rtl/, tb/ | the self-test counter and its Icarus testbenches |
