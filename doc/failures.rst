@@ -514,6 +514,38 @@ CLK/8 window of the model bench under a slow macro
   own period, and the count moves back by half a CLK period. The same fault
   run now reads 73.59 % on the model row at ff_hot.
 
+Duty row held on one draw
+  The duty rows passed on the project's 20 samples at ss_cold (lowest
+  45.69 %), but a further draw of 60 samples (make duty-band, seed 1, each
+  read at 1.0 and 0.5 GHz, whole macro, extracted core) read 43.49 % in
+  sample 10017 and 55.04 % in sample 10051 (sigma 2.08 points at 1.0 GHz,
+  1.75 at 0.5 GHz). Cause: the mixers average each latch side's slow rising
+  edge with the other side's fast falling edge and fight until both have
+  come, and near the NAND threshold a small offset in the fight moves CLK's
+  edge a long way. Mismatch kept on one group at a time (ring and restorer
+  on stiff rails, ss_cold, 30 seeds) gave 1.78 points sigma from the mixers
+  (1.62 from xmixa2n alone), 0.88 from the ring and 0.66 from the inputs.
+  Fix: limiters of 2.7u (halves 1.35u), loads of 1.2u and inputs of 1.5u
+  (halves 1.09u) bring the rising edges sooner and shorten the fight. The
+  same draw then reads 46.43 to 53.29 % (sigma 1.29 and 1.22). The core's
+  swing and two of its duty rows at the hot crossings are met with it.
+
+Mixer sizings that did not shorten the fight
+  On the extracted core with widths set in its netlist (ring and restorer
+  on stiff rails, ss_cold, 21 seeds): mixers twice as wide loaded the latch
+  and read 44.2 % at 1.0 GHz with sigma 2.6; the fighting pair alone twice
+  as wide, 45.2 % and 2.25; xmixa2n at 0.9u/0.26u moved the duty to 33 %;
+  20 fF on mixa moved it to 53.5 % and stopped CLK at fs and sf, 85 C, at
+  d = 0.8 V. Halved mixers were drawn wrongly by the layout script (a
+  mixer's NMOS came out in series), so they were not simulated.
+
+Tap dummies matched to the wider limiters
+  PMOS dummies of 2.7u on every tap kept the seven loads equal but slowed
+  the ring at a higher supply: the supply shift at ss_hot read 1.447 %
+  (supply bench), against 1.142 % before. The PMOS dummies stay at their
+  old width, and the supply shift reads 1.218 %; the NMOS dummies match
+  the 1.5u inputs.
+
 Gated restorer (not landed)
   The notes from here to the end concern the restorer with clock gates,
   parking, footers and wider limiters, which was drawn and simulated whole
