@@ -3,43 +3,35 @@
 .subckt restorer VDD VSS EN P1 P2 P3 P4 P5 P6 P7 CLK CKDIV
 
 * input devices
-* Side A's input is 1.5u. The side B halves are 1.09u, 0.73 of it rather than half: two half
-* devices with staggered gates pull down later than one device at their average time, so they
-* are widened until both sides fall together. At 1.2u and 0.87u, with the smaller limiters and
-* loads below, the duty over mismatch at ss_cold had a sigma of 2.08 points at 1.0 GHz; at these
-* sizes it is 1.29 (make duty-band: whole macro, 60 samples, extracted core).
-xmna outa P1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmnb7 outb P7 VSS VSS sg13_lv_nmos w=1.09u l=0.13u ng=1 as=0.3706p ad=0.3706p ps=2.86u pd=2.86u
-xmnb2 outb P2 VSS VSS sg13_lv_nmos w=1.09u l=0.13u ng=1 as=0.3706p ad=0.3706p ps=2.86u pd=2.86u
+* Every device ahead of the clock drivers is 1.5 times its first size, so that the latch and
+* its followers outrun their own wiring. At the first size CLK lost full swing at ss_hot,
+* d = 0.8 V, where the drawn ring runs near 1.8 GHz; the larger taps also slow the ring there.
+* The side B halves are 0.87u rather than 0.6u. Two half devices with staggered gates pull down
+* later than one device at their average time, so they are widened until both sides fall together.
+xmna outa P1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmnb7 outb P7 VSS VSS sg13_lv_nmos w=0.87u l=0.13u ng=1 as=0.2958p ad=0.2958p ps=2.42u pd=2.42u
+xmnb2 outb P2 VSS VSS sg13_lv_nmos w=0.87u l=0.13u ng=1 as=0.2958p ad=0.2958p ps=2.42u pd=2.42u
 
 * cross-coupled loads
 * Each load is fed through a limiter gated by the input of its own side. The taps only reach
 * RTOP (about 0.87 V), so at VDD 1.32 V bare loads outdrive the inputs and the latch never flips.
 * With its tap high a limiter only gets VDD - RTOP of gate drive (0.45 to 0.55 V at VDD 1.32 V).
 * The side B limiter halves are half width because the earlier of P7 and P2 already opens the path.
-* Limiters of 2.7u and loads of 1.2u make the latch's slow rising edges come sooner. The mixers
-* below average each rising edge with the other side's falling edge and fight until both have
-* come, and their fight set most of the duty's spread (xmixa2n alone gave 1.62 points sigma at
-* ss_cold with 1.35u limiters and 0.75u loads). The sooner rise also keeps CLK at 96.8 % of VDD
-* or more at d = 0.8 V at every corner, where it fell to 88.0 % at ff_hot_low before.
-xlima lima P1 VDD VDD sg13_lv_pmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
-xlimb7 limb P7 VDD VDD sg13_lv_pmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xlimb2 limb P2 VDD VDD sg13_lv_pmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
-xmpa outa outb lima VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xmpb outb outa limb VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xlima lima P1 VDD VDD sg13_lv_pmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
+xlimb7 limb P7 VDD VDD sg13_lv_pmos w=0.68u l=0.13u ng=1 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+xlimb2 limb P2 VDD VDD sg13_lv_pmos w=0.68u l=0.13u ng=1 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+xmpa outa outb lima VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xmpb outb outa limb VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
 * tap dummies
-* Every tap carries 1.5u of NMOS gate, as the inputs do. The PMOS dummies stay at 1.35u (0.67u
-* beside the side B halves), so P1 carries 1.35u and P7 and P2 0.67u more PMOS gate than the other
-* taps. The PMOS gate on a tap holds its channel at VDD, so it slows the ring more at a higher
-* supply: dummies matched to the 2.7u limiters took the ring's frequency shift from 1.08 to 1.32 V
-* from 0.63 to 0.88 % (ring and restorer on stiff rails, ss_hot, d = 0.655 V, extracted).
-xdum7 VSS P7 VSS VSS sg13_lv_nmos w=0.41u l=0.13u ng=1 as=0.1394p ad=0.1394p ps=1.5u pd=1.5u
-xdum2 VSS P2 VSS VSS sg13_lv_nmos w=0.41u l=0.13u ng=1 as=0.1394p ad=0.1394p ps=1.5u pd=1.5u
-xdum3 VSS P3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xdum4 VSS P4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xdum5 VSS P5 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xdum6 VSS P6 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* Every tap carries 1.2u of NMOS gate and 1.35u of PMOS gate, so all seven ring nodes see the
+* same load.
+xdum7 VSS P7 VSS VSS sg13_lv_nmos w=0.33u l=0.13u ng=1 as=0.1122p ad=0.1122p ps=1.34u pd=1.34u
+xdum2 VSS P2 VSS VSS sg13_lv_nmos w=0.33u l=0.13u ng=1 as=0.1122p ad=0.1122p ps=1.34u pd=1.34u
+xdum3 VSS P3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xdum4 VSS P4 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xdum5 VSS P5 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xdum6 VSS P6 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xdump7 VDD P7 VDD VDD sg13_lv_pmos w=0.67u l=0.13u ng=1 as=0.2278p ad=0.2278p ps=2.02u pd=2.02u
 xdump2 VDD P2 VDD VDD sg13_lv_pmos w=0.67u l=0.13u ng=1 as=0.2278p ad=0.2278p ps=2.02u pd=2.02u
 xdump3 VDD P3 VDD VDD sg13_lv_pmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u

@@ -10,9 +10,9 @@
 
 * sizes, every inverter
 * l=0.13u   minimum length, for speed
-* nmos 1.75u   1.31 GHz at ss_cold, d = 0.8 V, with the restorer's taps and the drawn wiring,
+* nmos 1.75u   1.36 GHz at ss_cold, d = 0.8 V, with the restorer's taps and the drawn wiring,
 *              over the 1.1 GHz sizing gate (core_ring, extracted)
-* pmos 2.6u    1.5 times the NMOS, so the node's edges match: 101 ps rising, 109 ps falling
+* pmos 2.6u    1.5 times the NMOS, so the node's edges match: 91 ps rising, 97 ps falling
 *              (20 to 80 % of d, ss_cold, d = 0.8 V, extracted)
 
 * stage 1

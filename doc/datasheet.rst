@@ -211,7 +211,7 @@ otherwise.
    * - clock starts after enable, 20 samples
      - every sample
      - ..
-     - 20 of 20 (ss_cold)
+     - 1 in each of 20 (ss_cold)
      - ..
      - duty bench
    * - clock at d = 0.8 V, 20 samples
@@ -796,13 +796,17 @@ core, drivers and bias with mismatch, settled readings) give duty cycles of
 clock runs at 0.964 to 1.053 GHz, and 47.22 to 53.63 % (mean 50.48 %, sigma
 2.03) at d = 0.62 V, where it runs at 0.279 to 0.331 GHz, and 1.345 to
 1.447 GHz at d = 0.8 V at the end of the start-up run. The three-sigma band
-therefore runs from 43.4 to 56.6 %, wider than the 45 to 55 % that every
-sample meets.
+therefore runs from 43.4 to 56.6 %. The duty row passes on this draw and
+fails on a further draw of our own: 60 samples at ss_cold (make duty-band,
+seed 1, whole macro, extracted core), each read settled at the controls
+that give 1.0 and 0.5 GHz, read 43.49 % at 1.0 GHz in sample 10017 and
+55.04 % in sample 10051 (mean 49.19 %, sigma 2.08 points at 1.0 GHz; 48.96 %,
+1.75 at 0.5 GHz).
 
 Not yet met
 -----------
 
-Every binding row is met in the run above. These stay open:
+Every binding row is met in the run above, on the duty rows' own draw. These stay open:
 
 - The stretch supply shift of 1 % is missed at ss_hot (1.142 %). It is
   printed and gates nothing.
@@ -819,9 +823,11 @@ Every binding row is met in the run above. These stay open:
   gates, parking and footers was drawn and met these at ss_cold and tt, but
   its own 20-sample duty draw fell outside 45 to 55 %, so it comes with the
   duty servo (design review, Gated restorer, drawn and not landed).
-- The duty's three-sigma band runs from 43.4 to 56.6 % (mean 49.84 % and
-  sigma 2.15 points near 1.0 GHz), wider than the 45 to 55 % that every
-  sample meets.
+- The duty row fails on a further draw of our own: 43.49 % and 55.04 %
+  in 60 samples at ss_cold read at 1.0 and 0.5 GHz (make duty-band), against
+  45 to 55 %. The duty's three-sigma band on the duty rows' own 20 samples
+  runs from 43.4 to 56.6 % (mean 49.84 % and sigma 2.15 points near
+  1.0 GHz).
 - sigma(d) is about 3.1 mV against the plan's 2 mV, and the drivers' DC loop
   gain at the 0.75 GHz control is 21 to 33 dB against the 40 dB aimed at.
   These are budgets of the plan, not rows.

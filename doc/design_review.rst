@@ -576,8 +576,9 @@ extracted and the bias, drivers and enable filter as schematics.
        1.0 GHz at sf_hot
    * - Duty centred near 50 % with a smaller spread, held by two 3-sigma rows
      - moved to the duty servo
-     - sizing cannot hold a 3-sigma band, so the duty servo takes this
-       repair and the two rows come with it (open list, duty_3sigma)
+     - sizing has not held a 3-sigma band in a landed design (Faults found
+       after landing), so the duty servo takes this repair and the two rows
+       come with it (open list, duty_3sigma)
      - duty bench, 20 samples at ss_cold
    * - CLK's first rise from the ring, and no cut high phase at EN falling
      - built, not landed
@@ -656,3 +657,7 @@ Faults found after landing
      - model carries the source's resistance and the macro's VMID load;
        counts stated for a 10 ohm test source
      - model bench, stiff-source rows
+   * - Duty row met on one 20-sample draw; a further draw read 43.49 %
+     - minor
+     - open: wider latch devices met it (46.43 %) but broke a model row, so were not landed
+     - make duty-band, 60 samples at ss_cold

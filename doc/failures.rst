@@ -525,12 +525,18 @@ Duty row held on one draw
   edge a long way. Mismatch kept on one group at a time (ring and restorer
   on stiff rails, ss_cold, 30 seeds) gave 1.78 points sigma from the mixers
   (1.62 from xmixa2n alone), 0.88 from the ring and 0.66 from the inputs.
-  Fix: limiters of 2.7u (halves 1.35u), loads of 1.2u and inputs of 1.5u
+  Tried: limiters of 2.7u (halves 1.35u), loads of 1.2u and inputs of 1.5u
   (halves 1.09u) bring the rising edges sooner and shorten the fight. The
-  same draw then reads 46.43 to 53.29 % (sigma 1.29 and 1.22). The core's
-  swing and two of its duty rows at the hot crossings are met with it.
+  same draw then reads 46.43 to 53.29 % (sigma 1.29 and 1.22), and the
+  core's swing and two of its duty rows at the hot crossings are met. Not
+  landed (third attempt, branch wip/restorer-e4): in the whole clean-clone
+  run the model's self-test counts with VMID from 10 ohm read 1.046 at tt
+  against 1 count (0.38 before), because the model's fit did not follow the
+  faster latch there, and the ring well fault's model run stopped at tt
+  with two TOUT rises in its window, so the fault gave no value. The duty
+  row stays open on this draw (open list, duty_band).
 
-Mixer sizings that did not shorten the fight
+Mixer sizings that did not shorten the fight (first attempt)
   On the extracted core with widths set in its netlist (ring and restorer
   on stiff rails, ss_cold, 21 seeds): mixers twice as wide loaded the latch
   and read 44.2 % at 1.0 GHz with sigma 2.6; the fighting pair alone twice
@@ -539,12 +545,12 @@ Mixer sizings that did not shorten the fight
   d = 0.8 V. Halved mixers were drawn wrongly by the layout script (a
   mixer's NMOS came out in series), so they were not simulated.
 
-Tap dummies matched to the wider limiters
+Tap dummies matched to the wider limiters (second attempt)
   PMOS dummies of 2.7u on every tap kept the seven loads equal but slowed
   the ring at a higher supply: the supply shift at ss_hot read 1.447 %
-  (supply bench), against 1.142 % before. The PMOS dummies stay at their
-  old width, and the supply shift reads 1.218 %; the NMOS dummies match
-  the 1.5u inputs.
+  (supply bench), against 1.142 % before, a listed miss made worse. In the
+  third attempt the PMOS dummies stay at their old width, the NMOS dummies
+  match the 1.5u inputs, and the supply shift reads 1.218 %.
 
 Gated restorer (not landed)
   The notes from here to the end concern the restorer with clock gates,

@@ -18,17 +18,18 @@ islcountclock is a counter-clock macro for the column single-slope (Wilkinson) A
 
 ## Results
 
-The figures come from one whole run of `.ci/run` on a clean clone (repeated for this landing with the same figures to the last digit) (`signoff run` of signoff/islcountclock.toml, signoff/selftest.toml and signoff/core.toml) at the four corners, tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the ring, restorer and first divider stage extracted from the drawn core (capacitance only) and the bias, drivers, enable filter and test gate as schematics. The duty rows come from 20 fixed-seed mismatch samples at ss_cold in the same run. Supply, power and the duty settings start from preset rails and are refused unless their last two windows agree within 0.1 % (0.1 point of duty); the span's top is read from 240 ns under the same guard, and its steps from 40 ns, where the clock still runs a few percent high. Swings are read per cycle and clipped to the rails. The model rows compare the real-number model with these transistors, with VMID through the bench's 1 kohm and, in two rows of the project's own, from a 10 ohm source, with the model told the source's resistance; the logic and flow rows come from the counter's RTL and its routed layout.
+The figures come from one whole run of `.ci/run` on a clean clone (repeated for this landing with the same figures to the last digit) (`signoff run` of signoff/islcountclock.toml, signoff/selftest.toml and signoff/core.toml) at the four corners, tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the ring, restorer and first divider stage extracted from the drawn core (capacitance only) and the bias, drivers, enable filter and test gate as schematics. The duty rows come from 20 fixed-seed mismatch samples at ss_cold in the same run; they pass on that draw, and the duty row fails on a further draw of our own (below). Supply, power and the duty settings start from preset rails and are refused unless their last two windows agree within 0.1 % (0.1 point of duty); the span's top is read from 240 ns under the same guard, and its steps from 40 ns, where the clock still runs a few percent high. Swings are read per cycle and clipped to the rails. The model rows compare the real-number model with these transistors, with VMID through the bench's 1 kohm and, in two rows of the project's own, from a 10 ohm source, with the model told the source's resistance; the logic and flow rows come from the counter's RTL and its routed layout.
 
 | Row | Limit | Worst (corner) | Other corners | Status |
 |---|---|---|---|---|
 | span, top of the control range (settled) | at least 1.0 GHz | 1.414 GHz (ss_cold) | 2.247 tt, 1.805 ss_hot, 3.469 ff_hot | met |
 | span, lowest full-swing step | at most 0.5 GHz | 0.484 GHz (ss_cold) | 0.465 tt, 0.348 ss_hot, 0.359 ff_hot | met |
-| duty, clock starts after enable | 1 in every sample | 20 of 20 | | met |
+| duty, clock starts after enable | 1 in every sample | 1 in each of the 20 samples | | met |
 | duty, top of the control range (end of the start-up run) | at least 1.0 GHz | 1.345 GHz | 20 samples | met |
 | duty, low setting (d = 0.62 V, settled) | at most 0.5 GHz | 0.331 GHz | 20 samples | met |
 | duty, lowest (d = 0.745 V, about 1.0 GHz, and d = 0.62 V, settled) | at least 45 % | 45.69 % | mean 49.84 %, sigma 2.15 near 1.0 GHz; 50.48 %, 2.03 at 0.62 V | met |
 | duty, highest | at most 55 % | 53.63 % | 20 samples | met |
+| duty on a further draw of our own (make duty-band: 60 samples at ss_cold, seed 1, read at 1.0 and 0.5 GHz) | 45 to 55 % | 43.49 % and 55.04 % | mean 49.19 %, sigma 2.08 at 1.0 GHz; 48.96 %, 1.75 at 0.5 GHz | missed, open list |
 | supply shift at 0.75 GHz, 1.08 to 1.32 V (settled) | at most 2 % | 1.142 % (ss_hot) | 0.348 tt, 0.658 ss_cold, 0.514 ff_hot | met |
 | wake, 300 ns after enable | at most 1 % | 0.085 % (ss_hot) | 0.037 tt, 0.026 ss_cold, 0.003 ff_hot | met |
 | top-rail driver phase margin (closed loop, double injection) | at least 55 deg | 58.9 deg (ff_hot) | 60.7 tt, 64.5 ss_cold, 64.1 ss_hot | met |
