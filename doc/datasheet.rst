@@ -133,7 +133,8 @@ separate synthesised block fed by CLK8.
    * - START
      - counter input
      - CMOS
-     - a rising edge starts one measurement
+     - a rising edge starts one measurement; synchronous to REFCLK; change it
+       away from REFCLK's rising edge (for example on the falling edge)
    * - LIMIT_MIN[8:0], LIMIT_MAX[8:0]
      - counter inputs
      - CMOS

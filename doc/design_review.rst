@@ -661,3 +661,7 @@ Faults found after landing
      - minor
      - open: wider latch devices met it (46.43 %) but broke a model row, so were not landed
      - make duty-band, 60 samples at ss_cold
+   * - START's timing against REFCLK not stated; an edge at REFCLK's rise can start no window or an empty one
+     - minor
+     - pin table: START synchronous to REFCLK, changed away from its rising edge
+     - documents only
