@@ -335,8 +335,8 @@ def find_control(macro, target, vdd, starts=(0.8, 0.7), slope=None, tolerance=SE
             (d0, f0, _), (d1, f1, _) = running[-2:]
             if f0 == f1 or d0 == d1:
                 raise PostError(f"frequency does not move between d = {d0} and {d1} V")
-            slope = (math.log(f1) - math.log(f0)) / (d1 - d0)
-            d_next = d1 + (math.log(target) - math.log(f1)) / slope
+            secant = (math.log(f1) - math.log(f0)) / (d1 - d0)
+            d_next = d1 + (math.log(target) - math.log(f1)) / secant
         measure(min(max(d_next, 0.05), 0.8))
     d1, f1, reading = points[-1]
     if f1 > 0 and abs(f1 / target - 1) < tolerance:
