@@ -29,7 +29,7 @@ The figures come from one whole run of `.ci/run` on a clean clone (repeated for 
 | duty, low setting (d = 0.62 V, settled) | at most 0.5 GHz | 0.331 GHz | 20 samples | met |
 | duty, lowest (d = 0.745 V, about 1.0 GHz, and d = 0.62 V, settled) | at least 45 % | 45.69 % | mean 49.84 %, sigma 2.15 near 1.0 GHz; 50.48 %, 2.03 at 0.62 V | met |
 | duty, highest | at most 55 % | 53.63 % | 20 samples | met |
-| duty on a further draw of our own (make duty-band: 60 samples at ss_cold, seed 1, read at 1.0 and 0.5 GHz) | 45 to 55 % | 43.49 % and 55.04 % | mean 49.19 %, sigma 2.08 at 1.0 GHz; 48.96 %, 1.75 at 0.5 GHz | missed, open list |
+| duty on a further draw of our own (make duty-band: whole macro, extracted core, 60 samples at ss_cold, seed 1, read at 1.0 and 0.5 GHz) | 45 to 55 % | 43.49 % and 55.04 % | mean 49.19 %, sigma 2.08 at 1.0 GHz; 48.96 %, 1.75 at 0.5 GHz | missed, open list |
 | supply shift at 0.75 GHz, 1.08 to 1.32 V (settled) | at most 2 % | 1.142 % (ss_hot) | 0.348 tt, 0.658 ss_cold, 0.514 ff_hot | met |
 | wake, 300 ns after enable | at most 1 % | 0.085 % (ss_hot) | 0.037 tt, 0.026 ss_cold, 0.003 ff_hot | met |
 | top-rail driver phase margin (closed loop, double injection) | at least 55 deg | 58.9 deg (ff_hot) | 60.7 tt, 64.5 ss_cold, 64.1 ss_hot | met |
